@@ -1,0 +1,103 @@
+StrongARM comparator: offset, decision time, power and kickback
+
+.include $ROOT/spice/strongarm.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vcm=0.45
+.param dv=0
+.param swing=0
+
+* SUPPLIES
+Vdd18 vdd18 0 {vdd18}
+Vlogic vlogic 0 {vdd18}
+
+* INPUTS
+* The differential part flips sign every 100 ns when swing is 1, so that both output edges are timed.
+Vinp inp_src 0 pulse({vcm+dv/2} {vcm+dv/2-swing*dv} 100n 1n 1n 99n 200n)
+Vinn inn_src 0 pulse({vcm-dv/2} {vcm-dv/2+swing*dv} 100n 1n 1n 99n 200n)
+Rinp inp_src inp 10k
+Rinn inn_src inn 10k
+Cinp inp 0 0.3p
+Cinn inn 0 0.3p
+
+* CLOCK
+* The system clock falls at 50 ns and every 100 ns after, and the comparator decides there.
+Vclk clk_src 0 pulse({vdd18} 0 50n 1n 1n 49n 100n)
+Rclk clk_src clk_in 100
+Xclk_inv clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__inv_1
+Cclk_wire clk 0 5f
+
+* COMPARATOR
+Xdut inp inn clk cmp vdd18 0 strongarm
+Xload cmp 0 0 vlogic vlogic cmp_buf sky130_fd_sc_hd__buf_1
+Ccmp_wire cmp 0 10f
+
+.ic v(cmp)=0
+
+.control
+set num_threads=1
+let t_read = 290n
+
+* OFFSET
+foreach cm 450 650
+  alterparam vcm = $cm
+  alterparam swing = 0
+  let lower = -20m
+  let upper = 20m
+  let failed = 0
+  let count = 0
+  while count < 14
+    let mid = (lower + upper) / 2
+    alterparam dv = $&mid
+    reset
+    tran 20p 300n
+    let decision = -1
+    meas tran decision find v(cmp) at=$&t_read
+    if decision < 0
+      let failed = 1
+    end
+    if decision > v(vdd18)[0] / 2
+      let upper = mid
+    else
+      let lower = mid
+    end
+    let count = count + 1
+  end
+  if failed > 0
+    echo "offset search failed at vcm $cm: a decision could not be read"
+  else
+    let offset_mv = 1000 * (lower + upper) / 2
+    echo "offset_mv_cm$cm = $&offset_mv"
+  end
+end
+
+* DECISION TIME, POWER AND KICKBACK
+alterparam vcm = 0.45
+alterparam dv = 1m
+alterparam swing = 1
+reset
+tran 20p 300n
+let half = v(vdd18)[0] / 2
+meas tran t_rise trig v(clk) val=$&half rise=2 targ v(cmp) val=$&half rise=1
+meas tran t_fall trig v(clk) val=$&half rise=3 targ v(cmp) val=$&half fall=1
+meas tran before find v(inp) at=149n
+meas tran kick_top max v(inp) from=150n to=200n
+meas tran kick_bottom min v(inp) from=150n to=250n
+meas tran at_trial find v(inp) at=200n
+meas tran at_next find v(inp) at=249n
+meas tran current avg i(Vdd18) from=50n to=250n
+let decision_ns = 1e9 * max(t_rise, t_fall)
+let power_uw = -1e6 * current * v(vdd18)[0]
+let kick_up_mv = 1000 * (kick_top - before)
+let kick_down_mv = 1000 * (kick_bottom - before)
+let kick_at_trial_mv = 1000 * (at_trial - before)
+let kick_at_next_mv = 1000 * (at_next - before)
+echo "decision_ns = $&decision_ns"
+echo "power_uw = $&power_uw"
+echo "kick_up_mv = $&kick_up_mv"
+echo "kick_down_mv = $&kick_down_mv"
+echo "kick_at_trial_mv = $&kick_at_trial_mv"
+echo "kick_at_next_mv = $&kick_at_next_mv"
+.endc
+
+.end

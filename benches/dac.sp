@@ -1,0 +1,61 @@
+* bias DAC transfer into the core's gate network, code step at the gate
+.param code=0
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+
+* SUPPLIES AND INPUTS
+Vpa vdd_pa 0 {vdd}
+V18 vdd18 0 {vdd18}
+Vrefs vref_s 0 1.2
+Rref vref_s vref 1k
+Ven en_s 0 {vdd18}
+Ren en_s en 1k
+Vc0 c0_s 0 {b0*vdd18}
+Vc1 c1_s 0 {b1*vdd18}
+Vc2 c2_s 0 {b2*vdd18}
+Vc3 c3_s 0 {b3*vdd18}
+Vc4 c4_s 0 {b4*vdd18}
+Rc0 c0_s c0 100
+Rc1 c1_s c1 100
+Rc2 c2_s c2 100
+Rc3 c3_s c3 100
+Rc4 c4_s c4 100
+
+* DEVICE UNDER TEST
+Xdac c4 c3 c2 c1 c0 en vref ibias vdd18 0 bias_dac
+Xcore drv ibias drain rf_out vdd_pa 0 pa_core
+Vdrv drv 0 0
+L1 vdd_pa drain 3.1n
+Rload rf_out 0 50
+
+.control
+set num_threads=1
+let gates = vector(32)
+let currents = vector(32)
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let gates[k] = v(xcore.gate)
+  let currents[k] = -i(v18)
+  let k = k + 1
+end
+let steps = gates[1,31] - gates[0,30]
+print gates currents > gates.txt
+let step_mean = 1000*(gates[31] - gates[0]) / 31
+let vgb0 = gates[0]
+let vgb16 = gates[16]
+let vgb31 = gates[31]
+echo "vgb_code0_v = $&vgb0"
+echo "vgb_code16_v = $&vgb16"
+echo "vgb_code31_v = $&vgb31"
+echo "step_mean_mv = $&step_mean"
+let step_min = 1000*vecmin(steps)
+let step_max = 1000*vecmax(steps)
+echo "step_min_mv = $&step_min"
+echo "step_max_mv = $&step_max"
+let p18 = currents[31]*{vdd18}*1e3
+echo "dac_power_mw = $&p18"
+.endc
+.end

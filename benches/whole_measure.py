@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Output power, harmonics, efficiency and worst landing from the whole bench's windows."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+F0 = 2.45e9
+LOAD_OHM = 50.0
+CYCLES = 122
+COLUMNS = ("tw", "vout", "vpa", "ipa", "v18", "i18")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_window(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: window file missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != COLUMNS:
+            raise MeasureError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(header)}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(COLUMNS):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def harmonics(time, signal, f0=F0, count=3):
+    """Peak amplitudes of the first `count` harmonics over a whole number of periods."""
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise MeasureError("samples are not evenly spaced in time")
+    samples = len(signal)
+    periods = samples * step * f0
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"window holds {periods:.4f} carrier periods, not a whole number")
+    spectrum = np.fft.rfft(signal) * 2.0 / samples
+    base = int(round(periods))
+    if base * count >= len(spectrum):
+        raise MeasureError("sampling too coarse for the harmonics asked")
+    return [abs(spectrum[base * k]) for k in range(1, count + 1)]
+
+
+def supply_mw(voltage, current):
+    """Mean power delivered by a source whose current ngspice reports into its positive pin."""
+    power = -float(np.mean(voltage * current)) * 1e3
+    if power <= 0:
+        raise MeasureError(f"supply delivers {power:.4g} mW, which is not a supply")
+    return power
+
+
+def window_figures(window):
+    first, second, third = harmonics(window["tw"], window["vout"])
+    if first <= 0:
+        raise MeasureError("no carrier at the output")
+    pout_mw = first ** 2 / (2 * LOAD_OHM) * 1e3
+    p_pa = supply_mw(window["vpa"], window["ipa"])
+    p_18 = supply_mw(window["v18"], window["i18"])
+    return {
+        "pout_dbm": 10 * math.log10(pout_mw),
+        "h2_dbc": 20 * math.log10(max(second, 1e-30) / first),
+        "h3_dbc": 20 * math.log10(max(third, 1e-30) / first),
+        "efficiency_pct": 100 * pout_mw / p_pa,
+        "ppa_mw": p_pa,
+        "ptotal_mw": p_pa + p_18,
+    }
+
+
+def worst_landing(p_code, p_neighbour):
+    """Worst calibrated-power error within one code step of the landing, in dB from 0 dBm."""
+    for value in (p_code, p_neighbour):
+        if value is None or not math.isfinite(value):
+            raise MeasureError("output power of a run is missing")
+    if p_code == p_neighbour:
+        raise MeasureError("forced code gave the same power as the calibrated code")
+    return max(abs(p_neighbour), abs(2 * p_code - p_neighbour))
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        calibrated = window_figures(read_window(os.path.join(folder, "window_cal.dat")))
+        forced = window_figures(read_window(os.path.join(folder, "window_forced.dat")))
+        worst = worst_landing(calibrated["pout_dbm"], forced["pout_dbm"])
+    except MeasureError as error:
+        print(f"whole_measure: {error}", file=sys.stderr)
+        return 1
+    for name in ("pout_dbm", "h2_dbc", "h3_dbc", "efficiency_pct", "ptotal_mw"):
+        print(f"{name} = {calibrated[name]:.4f}")
+    print(f"pout_forced_dbm = {forced['pout_dbm']:.4f}")
+    print(f"pout_worst_db = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import nfet_sweep  # noqa: E402
+import pi_network  # noqa: E402
+from conduction import (capacitances, drain_terms, efficiency, network_power, operating_class,  # noqa: E402
+                        phase)
+from grid_table import TableError, load_grid  # noqa: E402
+from nfet_sweep import CORNERS, axis  # noqa: E402
+
+# DESIGN CONSTANTS
+F0 = 2.45e9
+OMEGA = 2 * math.pi * F0
+LOAD = 50.0
+CHANNEL_L = nfet_sweep.DEVICE_L
+VDD_MAX = 1.05
+VDD_MIN = 0.95
+STRESS_LIMIT = 1.85  # 0.1 V inside the specification's 1.95 V, kept for extraction
+KNEE = 0.2
+TRIAL_DB = 2.0  # highest search trial, 8 code steps above target
+HARMONIC_LIMIT = -22.0
+MIM_FACTORS = (1 - nfet_sweep.MIM_SPREAD, 1.0, 1 + nfet_sweep.MIM_SPREAD)
+DRIVER_FACTOR = 1.5
+
+# SEARCH GRIDS
+VGB_AXIS = axis(0.0, 0.7, 0.025)
+VGA_AXIS = axis(0.1, 0.5, 0.025)
+INDUCTANCES = axis(0.5, 10.0, 0.05) * 1e-9
+FINE_STEP = 0.005e-9
+FINE_POINTS = 10
+VRF_AXIS = axis(0.30, 0.80, 0.01)
+CALIBRATION_VGB = axis(0.0, 1.25, 0.01)
+CALIBRATION_SAMPLES = 180
+CHECK_BUDGET = 3000
+
+# Corners that fail most often go first, so a rejected point costs one corner.
+STRESS_ORDER = ("ff_cold", "ff_hot", "ss_cold", "tt")
+
+WORST_FIGURES = (("vds_peak", "VDS peak", True, "V"), ("vgd_peak", "VGD peak", True, "V"),
+                 ("knee", "knee", False, "V"), ("eta_pct", "efficiency", False, "%"))
+
+ID_COLUMNS = ("id_per_wl",)
+CAP_COLUMNS = ("cgg_per_um", "cdd_per_um", "cgd_per_um", "cdg_per_um")
+
+
+class DesignError(Exception):
+    pass
+
+
+# MAP
+def network_at(terms, p_network, cd_per_um, inductance, ro_prime, power, qind):
+    """Pi network and its worst harmonics over the MIM corners, inductance on the last axis."""
+    rp = qind * OMEGA * inductance
+    eta_network = rp / (rp + ro_prime)
+    w_over_l = power / (eta_network * p_network[..., None])
+    width = w_over_l * CHANNEL_L
+    c_drain = cd_per_um[..., None] * width
+    cs, cp = pi_network.design(inductance, ro_prime, c_drain, LOAD, OMEGA)
+
+    harmonic = {2: np.full(cs.shape, -np.inf), 3: np.full(cs.shape, -np.inf)}
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for factor in MIM_FACTORS:
+            _, z1 = pi_network.transfer(1, OMEGA, inductance, rp, c_drain, cs * factor, cp * factor, LOAD)
+            fundamental = np.abs(terms["a1"][..., None] * z1)
+            for n in (2, 3):
+                _, zn = pi_network.transfer(n, OMEGA, inductance, rp, c_drain, cs * factor, cp * factor, LOAD)
+                level = 20 * np.log10(np.abs(terms[f"a{n}"][..., None] * zn) / fundamental)
+                harmonic[n] = np.fmax(harmonic[n], np.where(np.isfinite(level), level, -300.0))
+
+    passing = np.isfinite(cs) & (harmonic[2] <= HARMONIC_LIMIT) & (harmonic[3] <= HARMONIC_LIMIT)
+    return {"inductance": np.broadcast_to(inductance, cs.shape), "eta_network": np.broadcast_to(eta_network, cs.shape),
+            "w_over_l": w_over_l, "c_drain": c_drain, "cs": cs, "cp": cp, "h2": harmonic[2], "h3": harmonic[3],
+            "passing": passing}
+
+
+def largest_passing(network):
+    """Values at the largest passing inductance of each point, NaN where none passes."""
+    passing = network["passing"]
+    found = passing.any(axis=-1)
+    last = passing.shape[-1] - 1 - np.argmax(passing[..., ::-1], axis=-1)
+    chosen = {}
+    for name, values in network.items():
+        if name == "passing":
+            continue
+        picked = np.take_along_axis(values, last[..., None], axis=-1)[..., 0]
+        chosen[name] = np.where(found, picked, np.nan)
+    return chosen, found
+
+
+def evaluate_map(table, caps, vrf, vdd, power, qind, vgb_axis=VGB_AXIS):
+    vgb, vga = np.meshgrid(vgb_axis, VGA_AXIS, indexing="ij")
+    terms = drain_terms(table, vgb, vga, vrf, vdd)
+    eta_mos = efficiency(terms, vrf, vdd)
+    p_network = network_power(terms, vrf)
+    cgg_per_um, cd_per_um = capacitances(caps, vgb, vga, vrf, vdd)
+    ro_prime = vrf ** 2 / (2 * power)
+
+    # Points that deliver no fundamental get a dummy power and are dropped below.
+    usable = (p_network > 0) & (terms["i0"] > 0)
+    p_safe = np.where(usable, p_network, 1.0)
+
+    # COARSE THEN FINE INDUCTANCE
+    coarse, found = largest_passing(network_at(terms, p_safe, cd_per_um, INDUCTANCES, ro_prime, power, qind))
+    start = np.where(found, coarse["inductance"], INDUCTANCES[0])
+    fine_grid = start[..., None] + FINE_STEP * np.arange(FINE_POINTS)
+    fine, fine_found = largest_passing(network_at(terms, p_safe, cd_per_um, fine_grid, ro_prime, power, qind))
+    keep = usable & found & fine_found
+    chosen = {name: np.where(keep, values, np.nan) for name, values in fine.items()}
+
+    width = chosen["w_over_l"] * CHANNEL_L
+    p_dc = terms["i0"] * chosen["w_over_l"] * vdd
+    p_driver = DRIVER_FACTOR * cgg_per_um * width * vdd ** 2 * F0
+    return {
+        "vrf": vrf, "vgb": vgb, "vga": vga, "terms": terms, "eta_mos": eta_mos, "p_network": p_network,
+        "cd_per_um": cd_per_um, "cgg_per_um": cgg_per_um, "ro_prime": ro_prime, "width": width,
+        "p_dc": p_dc, "p_driver": p_driver, "eta": power / (p_dc + p_driver), **chosen,
+    }
+
+
+def point_at(grid, i, j, vdd, power, qind):
+    point = {"vrf": grid["vrf"], "vdd": vdd, "power": power, "qind": qind,
+             "ro_prime": grid["ro_prime"], "vgb": float(grid["vgb"][i, j]), "vga": float(grid["vga"][i, j])}
+    for name in ("eta_mos", "p_network", "cd_per_um", "cgg_per_um", "inductance", "eta_network", "w_over_l",
+                 "width", "c_drain", "cs", "cp", "h2", "h3", "p_dc", "p_driver", "eta"):
+        point[name] = float(grid[name][i, j])
+    for name, values in grid["terms"].items():
+        point[name] = float(values[i, j])
+    point["rp"] = qind * OMEGA * point["inductance"]
+    return point
+
+
+# STRESS
+def solve_bias(biases, curve, needed):
+    """Lowest bias whose fundamental reaches needed, by linear interpolation."""
+    above = np.nonzero(curve >= needed)[0]
+    if len(above) == 0:
+        return float(biases[int(np.argmax(curve))]), "below"
+    k = int(above[0])
+    if k == 0:
+        return float(biases[0]), "above"
+    share = (needed - curve[k - 1]) / (curve[k] - curve[k - 1])
+    return float(biases[k - 1] + share * (biases[k] - biases[k - 1])), "reached"
+
+
+def drain_swing(terms, impedances, w_over_l):
+    """AC drain voltage over one period from the current harmonics and the drain impedance."""
+    theta = phase()
+    wave = np.zeros_like(theta)
+    for n in (1, 2, 3):
+        phasor = terms[f"a{n}"] * w_over_l * impedances[n][0]
+        wave -= np.real(phasor * np.exp(1j * n * (theta - np.pi / 2)))
+    return wave
+
+
+def corner_stress(point, corner, table, caps):
+    # The driver runs from the drain rail, so the gate swing follows the corner's supply.
+    vga = point["vga"] * corner.vdd / point["vdd"]
+    vrf = point["vrf"]
+    cgg_per_um, cd_per_um = capacitances(caps, point["vgb"], vga, vrf, corner.vdd)
+    c_drain = float(cd_per_um) * point["width"]
+    p_driver = DRIVER_FACTOR * float(cgg_per_um) * point["width"] * corner.vdd ** 2 * F0
+    cs = point["cs"] * corner.mim_factor
+    cp = point["cp"] * corner.mim_factor
+    impedances = {n: pi_network.transfer(n, OMEGA, point["inductance"], point["rp"], c_drain, cs, cp, LOAD)
+                  for n in (1, 2, 3)}
+    swing_ratio = abs(impedances[1][0]) / abs(impedances[1][1])
+    v_out = math.sqrt(2 * point["power"] * LOAD)
+
+    result = {"corner": corner.name, "vdd": corner.vdd, "vga": vga, "mim_factor": corner.mim_factor}
+    inside = (CALIBRATION_VGB - vga >= table.vg[0]) & (CALIBRATION_VGB + vga <= table.vg[-1])
+    biases = CALIBRATION_VGB[inside]
+    if len(biases) < 2:
+        raise DesignError(f"{table.path}: no calibration bias keeps a gate swing of {vga:.3f} V on the table")
+    for case, gain in (("cal", 1.0), ("trial", 10 ** (TRIAL_DB / 20))):
+        target = v_out * gain
+        vrf_corner = target * swing_ratio
+        low, high = corner.vdd - vrf_corner, corner.vdd + vrf_corner
+        if low < table.vd[0] or high > table.vd[-1]:
+            result[case] = {"vgb": math.nan, "status": "off table", "vrf": vrf_corner, "pout_dbm": None,
+                            "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan,
+                            "eta_pct": math.nan}
+            continue
+        needed = target / abs(impedances[1][1]) / point["w_over_l"]
+        curve = drain_terms(table, biases, vga, vrf_corner, corner.vdd, CALIBRATION_SAMPLES)["a1"]
+        vgb, status = solve_bias(biases, curve, needed)
+        terms = drain_terms(table, vgb, vga, vrf_corner, corner.vdd)
+        reach = float(terms["a1"]) * point["w_over_l"] * abs(impedances[1][1])
+        # A trial that the device cannot deliver is still held to the full
+        # trial swing, with its harmonics scaled up alike, to stay on the safe side.
+        if status == "below" and terms["a1"] > 0:
+            scale = needed / float(terms["a1"])
+            terms = {name: values * scale if name.startswith("a") else values for name, values in terms.items()}
+        drain = drain_swing(terms, impedances, point["w_over_l"])
+        gate = vgb + vga * np.sin(phase())
+        result[case] = {
+            "vgb": vgb, "status": status, "vrf": vrf_corner,
+            "pout_dbm": 10 * math.log10(reach ** 2 / (2 * LOAD) / 1e-3) if reach > 0 else None,
+            "vds_peak": VDD_MAX + float(drain.max()),
+            "vgd_peak": float((VDD_MAX + drain - gate).max()),
+            "knee": VDD_MIN + float(drain.min()),
+            "eta_pct": 100 * point["power"] / (float(terms["i0"]) * point["w_over_l"] * corner.vdd + p_driver),
+        }
+
+    cal, trial = result["cal"], result["trial"]
+    result["vds_peak"] = float(np.nanmax([cal["vds_peak"], trial["vds_peak"], -math.inf]))
+    result["vgd_peak"] = float(np.nanmax([cal["vgd_peak"], trial["vgd_peak"], -math.inf]))
+    result["knee"] = cal["knee"]
+    result["eta_pct"] = cal["eta_pct"]
+    failures = []
+    for case in ("cal", "trial"):
+        if result[case]["status"] == "off table":
+            failures.append(f"{case} drain swing of {result[case]['vrf']:.2f} V leaves the table")
+    if cal["status"] == "below":
+        failures.append(f"target out of reach for VGB up to {biases[-1]:g} V")
+    if cal["status"] == "above":
+        failures.append(f"target exceeded already at VGB {biases[0]:g} V")
+    if result["vds_peak"] > STRESS_LIMIT:
+        failures.append(f"VDS peak {result['vds_peak']:.3f} V")
+    if result["vgd_peak"] > STRESS_LIMIT:
+        failures.append(f"VGD peak {result['vgd_peak']:.3f} V")
+    if result["knee"] < KNEE:
+        failures.append(f"knee {result['knee']:.3f} V")
+    result["failures"] = failures
+    result["pass"] = not failures
+    return result
+
+
+def stress_check(point, tables, names, stop_early):
+    results = {}
+    for name in names:
+        table, caps = tables[name]
+        results[name] = corner_stress(point, CORNERS[name], table, caps)
+        if stop_early and not results[name]["pass"]:
+            break
+    return results
+
+
+def worst_corner(results, key, highest=True):
+    """Corner name and value of the worst figure, the highest or the lowest."""
+    if not results:
+        raise DesignError(f"no corner results to pick the worst {key} from")
+    for name, result in results.items():
+        if result[key] is None or math.isnan(result[key]):
+            return name, math.nan
+    pick = max if highest else min
+    name = pick(results, key=lambda corner: results[corner][key])
+    return name, results[name][key]
+
+
+# SEARCH
+def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS):
+    """Most efficient map point, over every drain swing, that meets the stress rule at every corner.
+
+    Candidates are checked in falling efficiency, so the first that passes
+    is the optimum and only points better than it are ever checked.
+    """
+    ordered = [name for name in STRESS_ORDER if name in stress_names]
+    ordered += [name for name in stress_names if name not in ordered]
+
+    grids = [evaluate_map(design_table, design_caps, vrf, vdd, power, qind, vgb_axis) for vrf in vrf_choices]
+    candidates = []
+    for number, grid in enumerate(grids):
+        for i, j in zip(*np.nonzero(np.isfinite(grid["eta"]))):
+            candidates.append((float(grid["eta"][i, j]), number, int(i), int(j)))
+    if not candidates:
+        raise DesignError("no point of the map has a pi network that meets the harmonic limit")
+    candidates.sort(key=lambda item: (-item[0], -vrf_choices[item[1]], item[2], item[3]))
+
+    for checks, (_, number, i, j) in enumerate(candidates[:CHECK_BUDGET], start=1):
+        point = point_at(grids[number], i, j, vdd, power, qind)
+        if all(result["pass"] for result in stress_check(point, tables, ordered, True).values()):
+            return point, grids[number], checks
+    if len(candidates) > CHECK_BUDGET:
+        raise DesignError(f"stress search stopped after {CHECK_BUDGET} checks without a passing point")
+    raise DesignError(f"none of the {len(candidates)} map points meets the stress rule at every corner")
+
+
+# REPORT
+def crest_factors(point):
+    """Positive peak of the load voltage over its fundamental amplitude, in dB, at each MIM factor."""
+    theta = phase()
+    crest = {}
+    for factor in MIM_FACTORS:
+        wave = np.zeros_like(theta)
+        phasors = {}
+        for n in (1, 2, 3):
+            _, z21 = pi_network.transfer(n, OMEGA, point["inductance"], point["rp"], point["c_drain"],
+                                         point["cs"] * factor, point["cp"] * factor, LOAD)
+            phasors[n] = point[f"a{n}"] * z21
+            wave -= np.real(phasors[n] * np.exp(1j * n * (theta - np.pi / 2)))
+        crest[f"{factor:.3f}"] = 20 * math.log10(wave.max() / abs(phasors[1]))
+    return crest
+
+
+def predicted_pout(point):
+    _, z21 = pi_network.transfer(1, OMEGA, point["inductance"], point["rp"], point["c_drain"],
+                                 point["cs"], point["cp"], LOAD)
+    amplitude = abs(point["a1"] * point["w_over_l"] * z21)
+    return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
+
+
+def print_map(grid, corner, args):
+    vgb_axis, vga_axis = grid["vgb"][:, 0], grid["vga"][0, :]
+    step = max(1, math.ceil(len(vgb_axis) / 15))
+    columns = range(0, len(vgb_axis), step)
+    print(f"Design map at {corner}, POUT {args.pout:g} dBm, VDD {args.vdd:g} V, QIND {args.qind:g}, "
+          f"vRF {grid['vrf']:.2f} V")
+    print(f"Efficiency (%) with the best network at each point, VGB every {1000 * step * 0.025:.0f} mV "
+          "and VGA every 50 mV shown, - where no network meets the harmonic limit")
+    print("VGA \\ VGB " + "".join(f"{vgb_axis[i]:6.2f}" for i in columns))
+    for j in reversed(range(0, len(vga_axis), 2)):
+        cells = []
+        for i in columns:
+            value = grid["eta"][i, j]
+            cells.append(f"{100 * value:6.1f}" if np.isfinite(value) else "     -")
+        print(f"{vga_axis[j]:9.3f} " + "".join(cells))
+    print()
+
+
+def map_edges(grid, point):
+    """Edges of the map on which the chosen point lies."""
+    edges = []
+    for name, values in (("VGB", grid["vgb"][:, 0]), ("VGA", grid["vga"][0, :])):
+        key = name.lower()
+        if abs(point[key] - values[-1]) < 1e-9:
+            edges.append(f"{name} {values[-1]:.3f} V")
+        elif abs(point[key] - values[0]) < 1e-9:
+            edges.append(f"{name} {values[0]:.3f} V")
+    return edges
+
+
+def print_point(point, pout_dbm, crest):
+    rows = [
+        ("VGB", f"{point['vgb']:.3f}", "V"),
+        ("VGA", f"{point['vga']:.3f}", "V"),
+        ("vRF", f"{point['vrf']:.2f}", "V"),
+        ("conduction angle", f"{point['conduction']:.0f}", f"deg (class {operating_class(point['conduction'])})"),
+        ("W", f"{point['width']:.1f}", "um"),
+        ("L", f"{CHANNEL_L:g}", "um"),
+        ("Lind", f"{point['inductance'] * 1e9:.2f}", "nH"),
+        ("Rp", f"{point['rp']:.0f}", "ohm"),
+        ("RO'", f"{point['ro_prime']:.0f}", "ohm"),
+        ("Cs", f"{point['cs'] * 1e12:.3f}", "pF"),
+        ("Cp", f"{point['cp'] * 1e12:.3f}", "pF"),
+        ("drain capacitance", f"{point['c_drain'] * 1e15:.0f}", "fF (absorbed)"),
+        ("H2, H3 worst of MIM corners", f"{point['h2']:.1f}, {point['h3']:.1f}", "dBc"),
+        ("positive crest over fundamental", ", ".join(f"{value:+.2f}" for value in crest.values()),
+         "dB (MIM low, typical, high)"),
+        ("etaMOS, etaNW", f"{100 * point['eta_mos']:.1f}, {100 * point['eta_network']:.1f}", "%"),
+        ("predicted Pout", f"{pout_dbm:.2f}", "dBm"),
+        ("PDC", f"{point['p_dc'] * 1e3:.3f}", "mW"),
+        ("Pdriver", f"{point['p_driver'] * 1e3:.3f}", "mW"),
+        ("eta", f"{100 * point['eta']:.1f}", "%"),
+    ]
+    print("Chosen point")
+    for name, value, unit in rows:
+        print(f"  {name:30s} {value:>14s} {unit}")
+    print()
+
+
+def print_stress(results):
+    print(f"Corners at the calibrated bias and at the highest trial (+{TRIAL_DB:g} dB), peaks taken at "
+          f"VDD {VDD_MAX:g} V and the knee at {VDD_MIN:g} V, efficiency at the calibrated bias")
+    print(f"  {'corner':8s} {'VGB cal':>8s} {'VGB trial':>10s} {'vRF cal':>8s} {'vRF trial':>10s} "
+          f"{'VDS pk':>7s} {'VGD pk':>7s} {'knee':>6s} {'eta %':>6s}  result")
+    for name, result in results.items():
+        cal, trial = result["cal"], result["trial"]
+        verdict = "pass" if result["pass"] else "FAIL " + "; ".join(result["failures"])
+        limited = "*" if trial["status"] == "below" else " "
+        print(f"  {name:8s} {cal['vgb']:8.3f} {trial['vgb']:9.3f}{limited} {cal['vrf']:8.3f} {trial['vrf']:10.3f} "
+              f"{result['vds_peak']:7.3f} {result['vgd_peak']:7.3f} {result['knee']:6.3f} {cal['eta_pct']:6.1f}  "
+              f"{verdict}")
+    if any(result["trial"]["status"] == "below" for result in results.values()):
+        print(f"  * +{TRIAL_DB:g} dB is out of reach with the gate peak inside the table, so the harmonics "
+              "at the largest swing are scaled up to the full trial swing")
+    for key, label, highest, unit in WORST_FIGURES:
+        name, value = worst_corner(results, key, highest)
+        print(f"  worst {label}: {value:.{3 if unit == 'V' else 1}f} {unit} at {name}")
+    print()
+
+
+def write_png(path, grid, point, corner):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=80)
+    vgb_axis, vga_axis = grid["vgb"][:, 0], grid["vga"][0, :]
+    eta = np.ma.masked_invalid(100 * grid["eta"].T)
+    filled = axes.contourf(vgb_axis, vga_axis, eta, levels=12, cmap="viridis")
+    figure.colorbar(filled, ax=axes, label="efficiency (%)")
+    axes.contour(vgb_axis, vga_axis, grid["terms"]["conduction"].T, levels=[180.0],
+                 colors="white", linestyles="dashed", linewidths=1)
+    axes.plot(point["vgb"], point["vga"], marker="x", color="red", markersize=9, mew=2, clip_on=False)
+    axes.set_xlabel("VGB (V)")
+    axes.set_ylabel("VGA (V)")
+    axes.set_title(f"nfet_01v8 design map, {corner}, vRF {grid['vrf']:.2f} V, dashed 180 deg", fontsize=9)
+    figure.tight_layout()
+    temporary = path + ".part.png"
+    figure.savefig(temporary, dpi=80)
+    plt.close(figure)
+    size = os.path.getsize(temporary)
+    if size > 100_000:
+        os.remove(temporary)
+        raise DesignError(f"plot came out at {size} bytes, above the 100 kB limit")
+    os.replace(temporary, path)
+
+
+def write_json(path, document):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    temporary = path + ".part"
+    with open(temporary, "w") as handle:
+        json.dump(document, handle, indent=2)
+        handle.write("\n")
+    os.replace(temporary, path)
+
+
+# COMMAND LINE
+def table_arguments(entries, corner, kind):
+    found = {}
+    for entry in entries or []:
+        name, separator, path = entry.partition("=")
+        if not separator:
+            name, path = corner, entry
+        if name not in CORNERS:
+            raise DesignError(f"--{kind} {entry}: unknown corner {name} (known: {', '.join(CORNERS)})")
+        if name in found:
+            raise DesignError(f"--{kind} given twice for corner {name}")
+        found[name] = path
+    return found
+
+
+def gather_tables(args, stress_names):
+    given_id = table_arguments(args.table, args.corner, "table")
+    given_caps = table_arguments(args.caps, args.corner, "caps")
+    unpaired = sorted(set(given_id) ^ set(given_caps))
+    if unpaired:
+        name = unpaired[0]
+        raise DesignError(f"corner {name} has a {'drain-current' if name in given_id else 'capacitance'} "
+                          "table but not the other one, give --table and --caps together")
+
+    names = [args.corner] + [name for name in stress_names if name != args.corner]
+    unused = sorted(set(given_id) - set(names))
+    if unused:
+        raise DesignError(f"tables given for {', '.join(unused)}, which is neither the map corner nor a stress corner")
+    paths = {name: (given_id[name], given_caps[name]) for name in names if name in given_id}
+    missing = [name for name in names if name not in paths]
+    if missing:
+        started = time.time()
+        # Two sweeps at a time, each on one thread in its own folder.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = {name: pool.submit(nfet_sweep.run_sweep, CORNERS[name], os.path.join(args.build, name))
+                    for name in missing}
+            for name, run_future in runs.items():
+                paths[name] = run_future.result()
+        print(f"ngspice sweeps at {', '.join(missing)} took {time.time() - started:.1f} s, tables in {args.build}")
+
+    return {name: (load_grid(paths[name][0], ID_COLUMNS), load_grid(paths[name][1], CAP_COLUMNS))
+            for name in names}
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Efficiency design map of the nfet_01v8 output stage.")
+    parser.add_argument("--pout", type=float, default=0.0, help="output power, dBm")
+    parser.add_argument("--vdd", type=float, default=1.0, help="drain rail, V")
+    parser.add_argument("--qind", type=float, default=10.0, help="inductor Q at f0")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="corner of the map")
+    parser.add_argument("--json", required=True, help="chosen point, written as JSON")
+    parser.add_argument("--png", required=True, help="efficiency contour plot")
+    parser.add_argument("--table", action="append", metavar="[CORNER=]CSV",
+                        help="drain-current table in place of the ngspice sweep (vg, vd, id_per_wl)")
+    parser.add_argument("--caps", action="append", metavar="[CORNER=]CSV",
+                        help="capacitance table to go with --table (vg, vd, cgg/cdd/cgd/cdg_per_um)")
+    parser.add_argument("--stress-corners", default=",".join(STRESS_ORDER[::-1]),
+                        help="comma-separated corners for the stress rule")
+    parser.add_argument("--vrf", type=float, help="hold the drain swing at this value instead of searching")
+    parser.add_argument("--vgb-max", type=float, default=float(VGB_AXIS[-1]),
+                        help="top of the VGB axis of the map, V (25 mV steps from 0)")
+    parser.add_argument("--build", default="build/designmap", help="folder for the ngspice runs")
+    return parser.parse_args(argv)
+
+
+def run(args):
+    for path in (args.json, args.png):
+        if os.path.exists(path):
+            os.remove(path)
+
+    stress_names = [name.strip() for name in args.stress_corners.split(",") if name.strip()]
+    unknown = [name for name in stress_names if name not in CORNERS]
+    if unknown or not stress_names:
+        raise DesignError(f"--stress-corners {args.stress_corners}: unknown or empty (known: {', '.join(CORNERS)})")
+    if not (args.qind > 0 and args.vdd > 0):
+        raise DesignError("--qind and --vdd must be positive")
+    if args.vrf is not None and not 0 < args.vrf < args.vdd:
+        raise DesignError(f"--vrf {args.vrf:g} must lie between 0 and VDD")
+    steps = args.vgb_max / 0.025
+    if not 0.1 <= args.vgb_max <= CALIBRATION_VGB[-1] or abs(steps - round(steps)) > 1e-6:
+        raise DesignError(f"--vgb-max {args.vgb_max:g} must be a multiple of 0.025 V from 0.1 to "
+                          f"{CALIBRATION_VGB[-1]:g} V")
+    vgb_axis = axis(0.0, args.vgb_max, 0.025)
+
+    tables = gather_tables(args, stress_names)
+    design_table, design_caps = tables[args.corner]
+    power = 1e-3 * 10 ** (args.pout / 10)
+    vrf_choices = [args.vrf] if args.vrf is not None else [v for v in VRF_AXIS if v < args.vdd]
+
+    started = time.time()
+    point, grid, checks = search(design_table, design_caps, tables, stress_names, args.vdd, power, args.qind,
+                                 vrf_choices, vgb_axis)
+    edges = map_edges(grid, point)
+    stress = stress_check(point, tables, stress_names, False)
+    pout_dbm = predicted_pout(point)
+    crest = crest_factors(point)
+
+    print_map(grid, args.corner, args)
+    print_point(point, pout_dbm, crest)
+    print_stress(stress)
+    if edges:
+        print(f"Note: the chosen point lies on the map's edge at {' and '.join(edges)}, "
+              "so a better point may lie outside the map.")
+    print(f"search: {checks} stress checks in {time.time() - started:.1f} s")
+
+    worst = {}
+    for key, _, highest, _ in WORST_FIGURES:
+        name, value = worst_corner(stress, key, highest)
+        worst[key] = {"corner": name, "value": value}
+    document = {
+        "source": "design map (Python over an ngspice sweep of nfet_01v8)",
+        "corner": args.corner,
+        "pout_target_dbm": args.pout,
+        "vdd": args.vdd,
+        "qind": args.qind,
+        "f0_hz": F0,
+        "load_ohm": LOAD,
+        "stress_corners": stress_names,
+        "map": {"vgb_v": [float(vgb_axis[0]), float(vgb_axis[-1])], "vga_v": [float(VGA_AXIS[0]), float(VGA_AXIS[-1])],
+                "step_v": 0.025, "chosen_on_edge": edges},
+        "rules": {"harmonic_limit_dbc": HARMONIC_LIMIT, "mim_factors": list(MIM_FACTORS),
+                  "stress_limit_v": STRESS_LIMIT, "knee_v": KNEE, "trial_db": TRIAL_DB,
+                  "vdd_max_v": VDD_MAX, "vdd_min_v": VDD_MIN, "driver_factor": DRIVER_FACTOR},
+        "chosen": {
+            "vgb_v": point["vgb"], "vga_v": point["vga"], "vrf_v": point["vrf"],
+            "conduction_deg": point["conduction"], "class": operating_class(point["conduction"]),
+            "w_um": point["width"], "l_um": CHANNEL_L, "w_over_l": point["w_over_l"],
+            "inductance_nh": point["inductance"] * 1e9, "rp_ohm": point["rp"], "ro_prime_ohm": point["ro_prime"],
+            "cs_pf": point["cs"] * 1e12, "cp_pf": point["cp"] * 1e12, "c_drain_ff": point["c_drain"] * 1e15,
+            "h2_dbc": point["h2"], "h3_dbc": point["h3"], "crest_db_by_mim_factor": crest,
+            "i0_per_wl_a": point["i0"], "i1_per_wl_a": point["a1"], "i2_per_wl_a": point["a2"],
+            "i3_per_wl_a": point["a3"], "eta_mos": point["eta_mos"], "eta_nw": point["eta_network"],
+            "pout_dbm": pout_dbm, "pdc_mw": point["p_dc"] * 1e3, "pdriver_mw": point["p_driver"] * 1e3,
+            "eta_pct": 100 * point["eta"],
+            "cgg_per_um_ff": point["cgg_per_um"] * 1e15, "cd_per_um_ff": point["cd_per_um"] * 1e15,
+        },
+        "stress": stress,
+        "worst": worst,
+    }
+    write_png(args.png, grid, point, args.corner)
+    write_json(args.json, document)
+    print(f"wrote {args.json} and {args.png}")
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    try:
+        run(args)
+    except (TableError, DesignError) as error:
+        print(f"designmap: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures
+are from the schematic in ngspice unless an entry says otherwise.
+
+Output stage and driver
+-----------------------
+
+- **The first driver stage did not pass the carrier.** A NAND with pfet_01v8 pull-ups swung
+  only 0 to 0.65 V at 2.45 GHz. Cause: pfet_01v8 at L 0.15 µm gives 19 µA/µm at VSG 1.0 V,
+  4.5 times less than nfet_01v8, and almost nothing at 0.95 V and ss_cold. Fix: pfet_01v8_lvt
+  at L 0.35 µm (38 µA/µm) throughout the driver.
+- **A tapered chain cannot run from the 1.0 V rail.** Even with lvt devices, one pfet stage
+  needs 80 to 100 ps for a fan-out of one, so every added stage costs its full load again. Fix:
+  two stages only. The carrier (100 Ω source) drives the en-gated NAND directly, and the NAND
+  drives the core's last inverter. Only the carrier pair of the NAND switches. The en pfet is
+  1 µm and the en nfet is twice the carrier nfet. The driver then draws 0.52 mW at tt, above
+  the plan's 0.7 mW budget for the whole driver only by the last stage's share.
+- **The last stage stalled at ss_cold.** With nfet_01v8 the coupled node swung only 0.83 to
+  0.99 V at 0.95 V and −20 °C, because the gate reached only 0.86 V. Fix: nfet_01v8_lvt in
+  both driver stages.
+- **The design map's optimum sat on the edge of its 0 to 0.7 V bias range** and missed 20 %
+  at ff_hot (17.6 % predicted). Cause: the nfet_01v8 threshold at L 0.15 µm is near 0.58 V,
+  so most of that range is subthreshold and the width needed becomes larger than the tank
+  allows. Fix: the map searches VGB up to 1.2 V (``VGB_MAX``). It then chooses W 33.7 µm,
+  VGB 0.925 V, VGA 0.5 V, 3.75 nH, Cs 2.11 pF and Cp 1.82 pF, class AB at 254°, and predicts
+  30.5 % at tt. The output stage uses these sizes (W 35 µm as 7 fingers of 5 µm).
+- **The map's driver estimate is low.** It predicts 0.15 mW (k = 1.5 on the device's Cgg),
+  while the transistor driver draws 0.52 mW for the reasons above. The schematic efficiency at
+  tt is therefore about 25 % against the map's 30.5 %.
+
+Bias DAC and calibration range
+------------------------------
+
+- **Code steps were uneven near code 0.** The diode foot adds n·UT·ΔI/I to each step, so the
+  first steps were three times the last. Only the codes near each corner's landing matter, and
+  there the foot adds under 2 mV to a 21 mV step.
+- **The DAC current collapsed at ss_cold.** With a pfet_01v8 mirror diode at 1.62 V, the diode
+  needed about 1.2 V, which put the reference follower's drain below its source. The unit
+  current then fell by a further 20 %, while ss_cold needs more bias, not less. Fix: the
+  mirror diode and the unit sources use pfet_01v8_lvt (W 2 µm, L 2 µm).
+- **The bias range did not reach ss_cold.** With an 8 kΩ R_B, code 31 gave only −0.12 dBm at
+  ss_cold, while ff_cold reached 0 dBm at code 12. Cause: the foot follows the threshold
+  (90 mV between these corners), but 0 dBm needs 335 mV more gate bias at ss_cold than at
+  ff_cold. The rest comes from the 0.95 V against 1.05 V rail, the driver's swing and the
+  process's mobility. Fix: R_B 10 kΩ (about 21 mV a step at tt), R_F 3 kΩ for DAC headroom at
+  the top codes, and no pedestal unit. The pa bench then puts the landing near code 10 at
+  ff_cold, 17 at tt, 18 at ff_hot and 26 at ss_cold. The step at tt is about 0.24 dB, and at
+  ff_cold 0.32 dB, above the plan's 0.3 dB budget for quantisation.
+
+Logic and co-simulation
+-----------------------
+
+- **Two Icarus co-simulations cannot share one ngspice process.** A second d_cosim instance
+  reported that the VVP simulation had already run. Fix: the whole bench compiles one top
+  (``benches/whole_logic.sv``) that holds the FSM wrapper and the bench's forced-code stepper.
+- **adc_bridge's unknown state clocked the FSM twice on every edge.** Between its thresholds
+  the bridge drives an unknown level, and 0 to x and x to 1 are both rising edges in Verilog.
+  Fix: the wrapper keeps each pin at its last known level through the band.
+- **d_cosim adds 1 ns to every output by default.** Fix: ``delay=100p`` on the model, with
+  100 ps bridge edges.
+- **The bracket order of d_cosim vectors is MSB first.** An early probe suggested LSB first,
+  but it was misled by the double clocking above.
+
+Benches
+-------
+
+- **The first whole run produced no carrier.** pa_top had no instance of the shunt inductor,
+  so the drain sat at 0 V and every decision read low. The FSM correctly ended at code 16 with
+  clipped high. Fix: pa_top instantiates ``inductor_q10`` between vdd_pa and the drain.
+- **Window indices were lost after linearize.** ``linearize`` makes a new plot, in which the
+  measured done times do not exist. Fix: the sample indices are computed and kept in
+  variables before ``linearize``.

@@ -1,0 +1,90 @@
+# Runs the whole amplifier from enable at one corner and prints it beside the design map.
+package require json
+
+proc fail {message} {
+    puts stderr "make pa: $message"
+    exit 1
+}
+
+lassign $argv corner temp
+if {$corner eq "" || $temp eq ""} {
+    fail "usage: tclsh scripts/pa.tcl CORNER TEMP"
+}
+if {![string is double -strict $temp]} {
+    fail "TEMP must be a number, got '$temp'"
+}
+
+# CORNER NAME
+# A process letter picks the locked corner with that process nearest in temperature.
+switch -- $corner {
+    tt - ss_cold - ff_hot - ff_cold {set signoff_corner $corner}
+    ss {set signoff_corner ss_cold}
+    ff {set signoff_corner [expr {$temp < 30 ? "ff_cold" : "ff_hot"}]}
+    default {fail "unknown corner '$corner' (tt, ss, ff, ss_cold, ff_hot, ff_cold)"}
+}
+
+# DESIGN MAP
+set map_json build/designmap/$signoff_corner.json
+if {[catch {exec make -s designmap CORNER=$signoff_corner >@ stdout 2>@ stderr} error]} {
+    fail "design map failed: $error"
+}
+if {![file exists $map_json]} {
+    fail "design map wrote no $map_json"
+}
+set handle [open $map_json]
+set map [json::json2dict [read $handle]]
+close $handle
+
+# WHOLE BENCH
+set command [list signoff sim signoff/adamant_wren.toml whole --corner $signoff_corner --at temp=$temp]
+puts "running: $command"
+if {[catch {exec {*}$command 2>@1} output]} {
+    puts $output
+    fail "whole bench failed"
+}
+puts $output
+
+set values build/signoff/adamant_wren.sim.whole/spec/values.csv
+if {![file exists $values]} {
+    fail "no $values"
+}
+set handle [open $values]
+gets $handle header
+if {$header ne "row,where,value,unit,netlist"} {
+    fail "unexpected header in $values: $header"
+}
+set measured [dict create]
+while {[gets $handle line] >= 0} {
+    if {$line eq ""} continue
+    lassign [split $line ,] row where value unit netlist
+    dict set measured $row [list $value $unit $netlist]
+}
+close $handle
+
+# REPORT
+set rows {
+    code_window  "final code"             code       ""
+    pout_cal     "output power"           pout_dbm   dBm
+    pout_quantised "worst landing"        ""         dB
+    efficiency   "efficiency"             eta_pct    %
+    h2           "second harmonic"        h2_dbc     dBc
+    h3           "third harmonic"         h3_dbc     dBc
+    vds_peak     "peak drain-source"      vds_peak_v V
+    vgd_peak     "peak drain-gate"        vgd_peak_v V
+    t_cal        "enable to final code"   ""         ns
+    supply_power "total supply power"     ptotal_mw  mW
+}
+puts ""
+puts [format "%-22s %14s %14s  %s" "figure at $signoff_corner, ${temp} C" "schematic" "design map" unit]
+foreach {row label key unit} $rows {
+    if {[dict exists $measured $row]} {
+        set value [lindex [dict get $measured $row] 0]
+    } else {
+        set value "not run"
+    }
+    set predicted [expr {$key ne "" && [dict exists $map $key] ? [format %.2f [dict get $map $key]] : "-"}]
+    puts [format "%-22s %14s %14s  %s" $label $value $predicted $unit]
+}
+puts ""
+puts "Figures in the schematic column come from the schematic (transistor-level, no layout) in ngspice;"
+puts "the design map column is the map's prediction at its chosen point."

@@ -1,0 +1,246 @@
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "designmap"))
+
+import designmap  # noqa: E402
+import make_cases  # noqa: E402
+import pi_network  # noqa: E402
+from conduction import drain_terms, efficiency, operating_class  # noqa: E402
+from grid_table import TableError, load_grid  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "designmap", "designmap.py")
+OMEGA = 2 * math.pi * 2.45e9
+G = make_cases.TRANSCONDUCTANCE
+VT = make_cases.THRESHOLD
+
+
+def case(name):
+    return os.path.join(CASES, f"designmap_{name}.csv")
+
+
+def table(name):
+    return load_grid(case(name), ("id_per_wl",))
+
+
+def truncated_sine(vgb, vga, n):
+    """Fourier term n of g * max(VGB - VT + VGA sin(theta), 0), textbook closed form."""
+    x = (VT - vgb) / vga
+    if x <= -1:
+        return {0: G * (vgb - VT), 1: G * vga}.get(n, 0.0)
+    beta = math.acos(x)
+    scale = G * vga / math.pi
+    if n == 0:
+        return scale * (math.sin(beta) - beta * math.cos(beta))
+    if n == 1:
+        return scale * (beta - math.sin(beta) * math.cos(beta))
+    return 2 * scale * (math.sin((n - 1) * beta) / (2 * (n - 1)) + math.sin((n + 1) * beta) / (2 * (n + 1))
+                        - math.cos(beta) * math.sin(n * beta) / n)
+
+
+# CONDUCTION AND FOURIER TERMS
+def test_linear_device_at_threshold_is_class_b():
+    vrf, vdd, vga = 0.6, 1.0, 0.3
+    terms = drain_terms(table("linear"), VT, vga, vrf, vdd)
+    peak = G * vga
+    assert terms["i0"] == pytest.approx(peak / math.pi, rel=1e-3)
+    assert terms["a1"] == pytest.approx(peak / 2, rel=1e-3)
+    assert terms["a2"] == pytest.approx(2 * peak / (3 * math.pi), rel=1e-3)
+    assert abs(terms["a3"]) < 1e-3 * peak
+    assert efficiency(terms, vrf, vdd) == pytest.approx(math.pi / 4 * vrf / vdd, rel=1e-3)
+    threshold_angle = 180 - 2 * math.degrees(math.asin(0.01))
+    assert terms["conduction"] == pytest.approx(threshold_angle, abs=1.0)
+    assert operating_class(float(terms["conduction"])) == "B"
+
+
+@pytest.mark.parametrize("vgb, vga", [(0.3, 0.25), (0.45, 0.2), (0.55, 0.35), (0.7, 0.2)])
+def test_linear_device_matches_truncated_sine(vgb, vga):
+    terms = drain_terms(table("linear"), vgb, vga, 0.5, 1.0)
+    for n, key in enumerate(("i0", "a1", "a2", "a3")):
+        assert terms[key] == pytest.approx(truncated_sine(vgb, vga, n), abs=2e-3 * G * vga)
+
+
+def test_square_law_at_threshold():
+    vrf, vdd, vga = 0.6, 1.0, 0.3
+    terms = drain_terms(table("square"), VT, vga, vrf, vdd)
+    peak = make_cases.SQUARE_LAW * vga ** 2
+    assert terms["i0"] == pytest.approx(peak / 4, rel=1e-2)
+    assert terms["a1"] == pytest.approx(4 * peak / (3 * math.pi), rel=1e-2)
+    assert terms["a2"] == pytest.approx(peak / 4, rel=1e-2)
+    assert efficiency(terms, vrf, vdd) == pytest.approx(8 / (3 * math.pi) * vrf / vdd, rel=1e-2)
+
+
+def test_drain_swings_against_the_gate():
+    vrf, vdd, vga = 0.6, 1.0, 0.3
+    terms = drain_terms(table("triode"), VT, vga, vrf, vdd)
+    assert terms["i0"] == pytest.approx(G * vga * (vdd / math.pi - vrf / 4), rel=1e-3)
+
+
+def test_class_bands():
+    assert [operating_class(angle) for angle in (360, 300, 181, 120)] == ["A", "AB", "B", "C"]
+
+
+def test_bias_well_above_threshold_is_class_a():
+    terms = drain_terms(table("linear"), 0.7, 0.2, 0.5, 1.0)
+    assert operating_class(float(terms["conduction"])) == "A"
+    assert efficiency(terms, 0.5, 1.0) == pytest.approx(0.2 * 0.5 / (2 * 0.3 * 1.0), rel=1e-3)
+
+
+# PI NETWORK
+@pytest.mark.parametrize("inductance, c_drain", [(3e-9, 0.0), (3e-9, 200e-15), (1.5e-9, 1e-12)])
+def test_network_shows_ro_prime_and_delivers_the_power(inductance, c_drain):
+    ro_prime, load = 200.0, 50.0
+    cs, cp = pi_network.design(inductance, ro_prime, c_drain, load, OMEGA)
+    z_drain, z21 = pi_network.transfer(1, OMEGA, inductance, 1e15, c_drain, cs, cp, load)
+    assert z_drain.real == pytest.approx(ro_prime, rel=1e-6)
+    assert abs(z_drain.imag) < 1e-6 * ro_prime
+    # Lossless network: power at the drain equals power in the load.
+    assert abs(z21) ** 2 / load == pytest.approx(ro_prime, rel=1e-6)
+
+
+def test_network_does_not_exist_beyond_the_tank():
+    cs, cp = pi_network.design(3e-9, 200.0, 2e-12, 50.0, OMEGA)
+    assert np.isnan(cs) and np.isnan(cp)
+    cs, cp = pi_network.design(3e-9, 40.0, 0.0, 50.0, OMEGA)
+    assert np.isnan(cs) and np.isnan(cp)
+
+
+def test_harmonic_transfer_uses_the_harmonic_frequency():
+    inductance, rp, c_drain, load = 3e-9, 500.0, 0.5e-12, 50.0
+    for n in (1, 2, 3):
+        w = n * OMEGA
+        _, z21 = pi_network.transfer(n, OMEGA, inductance, rp, c_drain, 1.0, 1e-30, load)
+        expected = 1 / (1 / rp + 1 / load + 1 / (1j * w * inductance) + 1j * w * c_drain)
+        assert z21 == pytest.approx(expected, rel=1e-6)
+
+
+# WORST CORNER
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_worst_corner_in_both_orders(order):
+    values = {"tt": {"vgd_peak": 1.40, "knee": 0.30}, "ff_hot": {"vgd_peak": 1.60, "knee": 0.21}}
+    results = {name: values[name] for name in order}
+    assert designmap.worst_corner(results, "vgd_peak", True) == ("ff_hot", 1.60)
+    assert designmap.worst_corner(results, "knee", False) == ("ff_hot", 0.21)
+
+
+def test_worst_corner_needs_results():
+    with pytest.raises(designmap.DesignError):
+        designmap.worst_corner({}, "vgd_peak")
+
+
+# LOADER
+def test_loader_interpolates_between_nodes():
+    loaded = table("triode")
+    assert loaded.lookup("id_per_wl", 0.63, 1.07) == pytest.approx(G * 0.23 * 1.07, rel=1e-6)
+
+
+def test_loader_refuses_a_voltage_off_the_table():
+    with pytest.raises(TableError, match="outside the table's vg range"):
+        table("linear").lookup("id_per_wl", np.array([1.9]), np.array([1.0]))
+
+
+def test_cases_match_their_generator(tmp_path):
+    make_cases.write_cases(str(tmp_path))
+    for name in sorted(os.listdir(tmp_path)):
+        with open(tmp_path / name) as fresh, open(os.path.join(CASES, name)) as kept:
+            assert fresh.read() == kept.read(), name
+
+
+# COMMAND LINE
+def run_map(tmp_path, *options, env=None):
+    outputs = [f"--json={tmp_path / 'point.json'}", f"--png={tmp_path / 'eta.png'}",
+               f"--build={tmp_path / 'build'}"]
+    return subprocess.run([sys.executable, SCRIPT, *outputs, *options], capture_output=True, text=True,
+                          timeout=120, env=env)
+
+
+def test_command_line_on_a_linear_device(tmp_path):
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"), "--stress-corners", "tt",
+                     "--vrf", "0.6")
+    assert result.returncode == 0, result.stderr
+    point = json.loads((tmp_path / "point.json").read_text())
+    chosen = point["chosen"]
+    assert chosen["pout_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert chosen["vrf_v"] == pytest.approx(0.6)
+    assert chosen["eta_pct"] == pytest.approx(100 / (chosen["pdc_mw"] + chosen["pdriver_mw"]), rel=1e-6)
+    p_network = chosen["i1_per_wl_a"] * 0.6 / 2
+    assert chosen["w_over_l"] == pytest.approx(1e-3 / (chosen["eta_nw"] * p_network), rel=1e-6)
+    assert chosen["eta_mos"] == pytest.approx(
+        truncated_sine(chosen["vgb_v"], chosen["vga_v"], 1) * 0.6
+        / (2 * truncated_sine(chosen["vgb_v"], chosen["vga_v"], 0)), rel=2e-3)
+    assert max(chosen["h2_dbc"], chosen["h3_dbc"]) <= -22.0
+
+    # DRIVER, SUPPLY AND DRAIN CAPACITANCE FROM THE CONSTANT TABLE
+    width = chosen["w_um"]
+    assert chosen["pdriver_mw"] == pytest.approx(1.5 * 1.2e-15 * width * 2.45e9 * 1e3, rel=1e-6)
+    assert chosen["pdc_mw"] == pytest.approx(chosen["i0_per_wl_a"] * chosen["w_over_l"] * 1e3, rel=1e-6)
+    miller = 0.25 * chosen["vga_v"] / 0.6
+    assert chosen["c_drain_ff"] == pytest.approx((0.8 + miller) * width, rel=1e-6)
+
+    # At its own corner the calibrated bias must land back on the chosen point.
+    stress = point["stress"]["tt"]
+    assert stress["cal"]["vgb"] == pytest.approx(chosen["vgb_v"], abs=0.005)
+    assert stress["cal"]["vrf"] == pytest.approx(0.6, rel=1e-6)
+    assert stress["trial"]["vrf"] == pytest.approx(0.6 * 10 ** 0.1, rel=1e-6)
+    # The second and third harmonics at the drain move the peaks by a few tens of mV.
+    assert stress["cal"]["vds_peak"] == pytest.approx(1.05 + 0.6, abs=0.06)
+    assert stress["cal"]["vgd_peak"] == pytest.approx(1.05 + 0.6 + chosen["vga_v"] - chosen["vgb_v"], abs=0.06)
+    assert stress["knee"] == pytest.approx(0.95 - 0.6, abs=0.06)
+    assert 0 < (tmp_path / "eta.png").stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("strong_corner", ["ss_cold", "ff_cold"])
+def test_strongest_device_sets_the_worst_gate_drain_stress(tmp_path, strong_corner):
+    weak_corner = "ff_cold" if strong_corner == "ss_cold" else "ss_cold"
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"),
+                     "--table", f"{strong_corner}={case('strong')}", "--caps", f"{strong_corner}={case('caps')}",
+                     "--table", f"{weak_corner}={case('linear')}", "--caps", f"{weak_corner}={case('caps')}",
+                     "--stress-corners", "ss_cold,ff_cold", "--vrf", "0.55")
+    assert result.returncode == 0, result.stderr
+    point = json.loads((tmp_path / "point.json").read_text())
+    assert point["worst"]["vgd_peak"]["corner"] == strong_corner
+    stress = point["stress"]
+    assert stress[strong_corner]["cal"]["vgb"] < stress[weak_corner]["cal"]["vgb"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_column", "missing column id_per_wl"),
+    ("non_numeric", "is not a number"),
+    ("non_monotonic", "does not rise in vd"),
+    ("vg_falling", "does not rise in vg"),
+    ("incomplete", "grid is incomplete"),
+    ("header_only", "no data"),
+    ("absent", "table not found"),
+])
+def test_garbled_table_fails_and_writes_nothing(tmp_path, name, message):
+    (tmp_path / "point.json").write_text("{}")
+    result = run_map(tmp_path, "--table", case(name), "--caps", case("caps"), "--stress-corners", "tt",
+                     "--vrf", "0.6")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "point.json").exists()
+    assert not (tmp_path / "eta.png").exists()
+
+
+def test_missing_capacitance_table_fails(tmp_path):
+    result = run_map(tmp_path, "--table", case("linear"), "--stress-corners", "tt")
+    assert result.returncode != 0
+    assert "give --table and --caps together" in result.stderr
+
+
+def test_missing_simulator_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    environment = dict(os.environ, PATH=str(empty))
+    result = run_map(tmp_path, "--stress-corners", "tt", env=environment)
+    assert result.returncode != 0
+    assert "ngspice not found" in result.stderr
+    assert not (tmp_path / "point.json").exists()

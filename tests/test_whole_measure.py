@@ -1,0 +1,92 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import whole_measure as wm  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_window(path, amplitude=0.31623, h2=0.0, h3=0.0, ipa=-4e-3, i18=-1e-4, periods=122, points=64):
+    samples = periods * points
+    time = 20e-9 + np.arange(samples) / (wm.F0 * points)
+    phase = 2 * math.pi * wm.F0 * (time - time[0])
+    vout = amplitude * (np.sin(phase) + h2 * np.sin(2 * phase + 0.3) + h3 * np.cos(3 * phase))
+    with open(path, "w") as handle:
+        handle.write(" ".join(wm.COLUMNS) + "\n")
+        for row in zip(time, vout, np.full(samples, 1.0), np.full(samples, ipa),
+                       np.full(samples, 1.8), np.full(samples, i18)):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return str(path)
+
+
+def test_zero_dbm_sine(tmp_path):
+    figures = wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat")))
+    assert figures["pout_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["efficiency_pct"] == pytest.approx(25.0, abs=0.05)
+    assert figures["ptotal_mw"] == pytest.approx(4.18, abs=0.001)
+
+
+def test_half_amplitude_is_six_db_down(tmp_path):
+    figures = wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat", amplitude=0.158115)))
+    assert figures["pout_dbm"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_harmonics_in_dbc(tmp_path):
+    figures = wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat", h2=0.1, h3=0.0316228)))
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(-30.0, abs=0.01)
+
+
+def test_supply_sign_is_checked(tmp_path):
+    with pytest.raises(wm.MeasureError, match="not a supply"):
+        wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat", ipa=4e-3)))
+
+
+def test_fractional_window_fails(tmp_path):
+    path = write_window(tmp_path / "w.dat", periods=122, points=63)
+    window = wm.read_window(path)
+    window = {name: values[:-10] for name, values in window.items()}
+    with pytest.raises(wm.MeasureError, match="whole number"):
+        wm.window_figures(window)
+
+
+def test_worst_landing_known_answer():
+    assert wm.worst_landing(-0.12, 0.18) == pytest.approx(0.42)
+
+
+def test_worst_landing_both_orders():
+    assert wm.worst_landing(0.18, -0.12) == pytest.approx(0.48)
+    assert wm.worst_landing(0.5, 0.2) == pytest.approx(0.8)
+    assert wm.worst_landing(0.2, 0.5) == pytest.approx(0.5)
+
+
+def test_worst_landing_missing_input():
+    with pytest.raises(wm.MeasureError):
+        wm.worst_landing(None, 0.1)
+    with pytest.raises(wm.MeasureError):
+        wm.worst_landing(0.1, float("nan"))
+
+
+def test_missing_file():
+    with pytest.raises(wm.MeasureError, match="missing"):
+        wm.read_window(os.path.join(CASES, "no_such_window.dat"))
+
+
+def test_missing_column():
+    with pytest.raises(wm.MeasureError, match="expected columns"):
+        wm.read_window(os.path.join(CASES, "whole_window_missing_column.dat"))
+
+
+def test_not_a_number():
+    with pytest.raises(wm.MeasureError, match="not a number"):
+        wm.read_window(os.path.join(CASES, "whole_window_not_a_number.dat"))
+
+
+def test_main_fails_on_empty_folder(tmp_path, capsys):
+    assert wm.main(["whole_measure", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
