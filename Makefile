@@ -5,6 +5,7 @@ CONFIG := signoff/adamant_wren.toml
 POUT ?= 0
 VDD ?= 1.0
 QIND ?= 10
+VGB_MAX ?= 1.2
 CORNER ?= tt
 TEMP ?= 27
 
@@ -32,7 +33,7 @@ build/rtl/sar_fsm_tb: rtl/sar_fsm.sv tests/fsm/sar_fsm_tb.sv
 # DESIGN MAP
 designmap:
 	mkdir -p build/designmap
-	$(PYTHON) designmap/designmap.py --pout $(POUT) --vdd $(VDD) --qind $(QIND) --corner $(CORNER) \
+	$(PYTHON) designmap/designmap.py --pout $(POUT) --vdd $(VDD) --qind $(QIND) --corner $(CORNER) --vgb-max $(VGB_MAX) \
 	  --json build/designmap/$(CORNER).json --png doc/plots/designmap_eta_$(CORNER).png
 
 # WHOLE AMPLIFIER FROM ENABLE

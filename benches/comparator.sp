@@ -3,7 +3,7 @@ StrongARM comparator: offset, decision time, power and kickback
 .include $ROOT/spice/strongarm.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vcm=0.45
+.param vcm=0.4
 .param dv=0
 .param swing=0
 
@@ -12,7 +12,8 @@ Vdd18 vdd18 0 {vdd18}
 Vlogic vlogic 0 {vdd18}
 
 * INPUTS
-* The differential part flips sign every 100 ns when swing is 1, so that both output edges are timed.
+* Each input sees the detector output filter (10 kohm, 0.3 pF). With swing at 1 the differential
+* input changes sign at 100 ns, so that a rising and a falling output are both timed.
 Vinp inp_src 0 pulse({vcm+dv/2} {vcm+dv/2-swing*dv} 100n 1n 1n 99n 200n)
 Vinn inn_src 0 pulse({vcm-dv/2} {vcm-dv/2+swing*dv} 100n 1n 1n 99n 200n)
 Rinp inp_src inp 10k
@@ -36,68 +37,93 @@ Ccmp_wire cmp 0 10f
 
 .control
 set num_threads=1
-let t_read = 290n
+let lower = 0
+let upper = 0
+let middle = 0
+let count = 0
+let failed = 0
 
 * OFFSET
-foreach cm 450 650
-  alterparam vcm = $cm
-  alterparam swing = 0
-  let lower = -20m
-  let upper = 20m
+* Ten halvings of +-15 mV, at the lowest input level (ss_cold) and at a high one (ff_hot).
+foreach level 1 2
+  if $level = 1
+    alterparam vcm = 0.4
+  else
+    alterparam vcm = 0.55
+  end
+  let lower = -15m
+  let upper = 15m
   let failed = 0
   let count = 0
-  while count < 14
-    let mid = (lower + upper) / 2
-    alterparam dv = $&mid
+  while count < 10
+    let middle = (lower + upper) / 2
+    alterparam dv = $&middle
+    destroy all
     reset
-    tran 20p 300n
+    tran 20p 200n
     let decision = -1
-    meas tran decision find v(cmp) at=$&t_read
-    if decision < 0
+    let last = length(time) - 1
+    if time[last] > 199e-9
+      let decision = v(cmp)[last]
+    end
+    if decision < -0.5
       let failed = 1
     end
     if decision > v(vdd18)[0] / 2
-      let upper = mid
+      let upper = middle
     else
-      let lower = mid
+      let lower = middle
     end
     let count = count + 1
   end
+  let offset_mv = 1000 * (lower + upper) / 2
   if failed > 0
-    echo "offset search failed at vcm $cm: a decision could not be read"
+    echo "offset search failed: a decision could not be read"
   else
-    let offset_mv = 1000 * (lower + upper) / 2
-    echo "offset_mv_cm$cm = $&offset_mv"
+    if abs(offset_mv) > 14.9
+      echo "offset search failed: the offset lies outside +-15 mV"
+    else
+      if $level = 1
+        echo "offset_low_mv = $&offset_mv"
+      else
+        echo "offset_high_mv = $&offset_mv"
+      end
+    end
   end
 end
 
-* DECISION TIME, POWER AND KICKBACK
-alterparam vcm = 0.45
+* DECISION TIME AND POWER
+alterparam vcm = 0.4
 alterparam dv = 1m
 alterparam swing = 1
+destroy all
 reset
 tran 20p 300n
 let half = v(vdd18)[0] / 2
-meas tran t_rise trig v(clk) val=$&half rise=2 targ v(cmp) val=$&half rise=1
-meas tran t_fall trig v(clk) val=$&half rise=3 targ v(cmp) val=$&half fall=1
-meas tran before find v(inp) at=149n
-meas tran kick_top max v(inp) from=150n to=200n
-meas tran kick_bottom min v(inp) from=150n to=250n
-meas tran at_trial find v(inp) at=200n
-meas tran at_next find v(inp) at=249n
+meas tran t_rise trig v(clk) val=$&half rise=1 targ v(cmp) val=$&half rise=1
+meas tran t_fall trig v(clk) val=$&half rise=2 targ v(cmp) val=$&half fall=1
 meas tran current avg i(Vdd18) from=50n to=250n
 let decision_ns = 1e9 * max(t_rise, t_fall)
 let power_uw = -1e6 * current * v(vdd18)[0]
+echo "decision_ns = $&decision_ns"
+echo "power_uw = $&power_uw"
+
+* KICKBACK
+* Measured on the positive input against its value before the decision at 150 ns.
+alterparam swing = 0
+destroy all
+reset
+tran 20p 300n
+meas tran before find v(inp) at=149n
+meas tran kick_top max v(inp) from=150n to=200n
+meas tran kick_bottom min v(inp) from=150n to=250n
+meas tran at_trial find v(inp) at=199n
 let kick_up_mv = 1000 * (kick_top - before)
 let kick_down_mv = 1000 * (kick_bottom - before)
 let kick_at_trial_mv = 1000 * (at_trial - before)
-let kick_at_next_mv = 1000 * (at_next - before)
-echo "decision_ns = $&decision_ns"
-echo "power_uw = $&power_uw"
 echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "kick_at_trial_mv = $&kick_at_trial_mv"
-echo "kick_at_next_mv = $&kick_at_next_mv"
 .endc
 
 .end

@@ -36,11 +36,15 @@ foreach case 0 1 2 3 4
     let middle = (lower + upper) / 2
     let amplitude = target * 10^(middle / 20)
     alterparam amp = $&amplitude
+    destroy all
     reset
     tran 10p 200n 0 10p
     let decision = -1
-    meas tran decision find v(cmp) at=190n
-    if decision < 0
+    let last = length(time) - 1
+    if time[last] > 199e-9
+      let decision = v(cmp)[last]
+    end
+    if decision < -0.5
       let failed = 1
     end
     if decision > v(vdd18_det)[0] / 2

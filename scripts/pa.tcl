@@ -24,8 +24,9 @@ switch -- $corner {
 }
 
 # DESIGN MAP
-set map_json build/designmap/$signoff_corner.json
-if {[catch {exec make -s designmap CORNER=$signoff_corner >@ stdout 2>@ stderr} error]} {
+# The built design is the tt map's chosen point, so its prediction at each corner is read from there.
+set map_json build/designmap/tt.json
+if {[catch {exec make -s designmap CORNER=tt >@ stdout 2>@ stderr} error]} {
     fail "design map failed: $error"
 }
 if {![file exists $map_json]} {
@@ -34,6 +35,19 @@ if {![file exists $map_json]} {
 set handle [open $map_json]
 set map [json::json2dict [read $handle]]
 close $handle
+if {![dict exists $map stress $signoff_corner cal]} {
+    fail "design map has no calibrated point at $signoff_corner"
+}
+set predicted_at [dict get $map stress $signoff_corner cal]
+set predicted [dict create \
+    pout_dbm [dict get $predicted_at pout_dbm] \
+    eta_pct [dict get $predicted_at eta_pct] \
+    vds_peak [dict get $predicted_at vds_peak] \
+    vgd_peak [dict get $predicted_at vgd_peak]]
+if {$signoff_corner eq "tt"} {
+    dict set predicted h2_dbc [dict get $map chosen h2_dbc]
+    dict set predicted h3_dbc [dict get $map chosen h3_dbc]
+}
 
 # WHOLE BENCH
 set command [list signoff sim signoff/adamant_wren.toml whole --corner $signoff_corner --at temp=$temp]
@@ -69,10 +83,10 @@ set rows {
     efficiency   "efficiency"             eta_pct    %
     h2           "second harmonic"        h2_dbc     dBc
     h3           "third harmonic"         h3_dbc     dBc
-    vds_peak     "peak drain-source"      vds_peak_v V
-    vgd_peak     "peak drain-gate"        vgd_peak_v V
+    vds_peak     "peak drain-source"      vds_peak   V
+    vgd_peak     "peak drain-gate"        vgd_peak   V
     t_cal        "enable to final code"   ""         ns
-    supply_power "total supply power"     ptotal_mw  mW
+    supply_power "total supply power"     ""         mW
 }
 puts ""
 puts [format "%-22s %14s %14s  %s" "figure at $signoff_corner, ${temp} C" "schematic" "design map" unit]
@@ -82,9 +96,10 @@ foreach {row label key unit} $rows {
     } else {
         set value "not run"
     }
-    set predicted [expr {$key ne "" && [dict exists $map $key] ? [format %.2f [dict get $map $key]] : "-"}]
-    puts [format "%-22s %14s %14s  %s" $label $value $predicted $unit]
+    set prediction [expr {$key ne "" && [dict exists $predicted $key] ? [format %.2f [dict get $predicted $key]] : "-"}]
+    puts [format "%-22s %14s %14s  %s" $label $value $prediction $unit]
 }
 puts ""
 puts "Figures in the schematic column come from the schematic (transistor-level, no layout) in ngspice;"
-puts "the design map column is the map's prediction at its chosen point."
+puts "the design map column is the tt map's prediction for the built sizes at this corner's calibrated bias"
+puts "(sine gate drive, driver power estimated as 1.5 Cgg VDD^2 f0)."
