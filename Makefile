@@ -11,7 +11,7 @@ TEMP ?= 27
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl designmap pa test test-python test-fsm signoff layout sweep clean
+.PHONY: all rtl designmap pa crossings test test-python test-fsm signoff layout sweep clean
 
 all: rtl
 
@@ -39,6 +39,11 @@ designmap:
 # WHOLE AMPLIFIER FROM ENABLE
 pa: rtl
 	tclsh scripts/pa.tcl $(CORNER) $(TEMP)
+
+# RANGE CROSSINGS, OUTSIDE CI
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml pa dac detector_mc comparator \
+	  --corner ss_hot_low,ff_hot_low,ss_rc_low,rails_crossed --samples 0 --out build/crossings
 
 # TESTS AND SIGN-OFF
 test: test-python test-fsm signoff

@@ -51,6 +51,9 @@ echo "vgb_code0_v = $&vgb0"
 echo "vgb_code16_v = $&vgb16"
 echo "vgb_code31_v = $&vgb31"
 echo "step_mean_mv = $&step_mean"
+* codes 8 to 30 hold every landing; the first code only turns the foot on
+let step_span_mv = 1000*(gates[30] - gates[8]) / 22
+echo "step_span_mv = $&step_span_mv"
 let step_min = 1000*vecmin(steps)
 let step_max = 1000*vecmax(steps)
 echo "step_min_mv = $&step_min"

@@ -13,11 +13,14 @@ module whole_logic (
   logic [4:0] landed = 5'd0;
   logic [4:0] step_code;
   logic       force_pin = 1'b0;
+  logic       force_raw;
 
   // X FILTER
+  assign force_raw = digital_in[0];
+
   always_latch
-    if (digital_in[0] === 1'b0 || digital_in[0] === 1'b1)
-      force_pin = digital_in[0];
+    if (force_raw === 1'b0 || force_raw === 1'b1)
+      force_pin = force_raw;
 
   // STEPPER
   // Latches the calibrated code at done, and offers the neighbour one step up

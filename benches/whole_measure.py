@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,6 +12,14 @@ F0 = 2.45e9
 LOAD_OHM = 50.0
 CYCLES = 122
 COLUMNS = ("tw", "vout", "vpa", "ipa", "v18", "i18")
+
+# CODE WINDOW
+# Final codes from 8 to 30 are good landings. The threshold's 3 sigma is the calibration
+# budget's random part. The bias mismatch in code steps is the line through the bias_mc rows'
+# limits, 0.32 codes at code 10 and 0.67 at code 27 (sigma at tt), which the rows hold.
+WINDOW = (8, 30)
+THRESHOLD_3SIGMA_DB = 0.45
+BIAS_SIGMA_CODES = (0.1141, 0.0206)
 
 
 class MeasureError(Exception):
@@ -77,6 +86,7 @@ def window_figures(window):
     p_18 = supply_mw(window["v18"], window["i18"])
     return {
         "pout_dbm": 10 * math.log10(pout_mw),
+        "crest_db": 20 * math.log10(float(np.max(window["vout"])) / first),
         "h2_dbc": 20 * math.log10(max(second, 1e-30) / first),
         "h3_dbc": 20 * math.log10(max(third, 1e-30) / first),
         "efficiency_pct": 100 * pout_mw / p_pa,
@@ -95,19 +105,57 @@ def worst_landing(p_code, p_neighbour):
     return max(abs(p_neighbour), abs(2 * p_code - p_neighbour))
 
 
+def read_code(path):
+    """Final code as the whole deck printed it in its log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: run log missing")
+    codes = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = re.fullmatch(r"code = (\S+)", line.strip())
+            if match:
+                try:
+                    codes.append(float(match.group(1)))
+                except ValueError:
+                    raise MeasureError(f"{path}: code is not a number: {match.group(1)}") from None
+    if len(codes) != 1:
+        raise MeasureError(f"{path}: expected one 'code = N' line, found {len(codes)}")
+    code = codes[0]
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasureError(f"{path}: code {code} is not a 5-bit code")
+    return int(code)
+
+
+def code_margin(code, step_db):
+    """Distance of the code from the window's nearer edge, less 3 sigma of threshold and bias, in codes."""
+    if not 0 <= code <= 31:
+        raise MeasureError(f"code {code} is not a 5-bit code")
+    if step_db is None or not math.isfinite(step_db) or step_db <= 0:
+        raise MeasureError(f"code step of {step_db} dB is not a step")
+    threshold_codes = THRESHOLD_3SIGMA_DB / step_db
+    bias_codes = 3 * (BIAS_SIGMA_CODES[0] + BIAS_SIGMA_CODES[1] * code)
+    spread = math.hypot(threshold_codes, bias_codes)
+    return min(code - WINDOW[0], WINDOW[1] - code) - spread
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         calibrated = window_figures(read_window(os.path.join(folder, "window_cal.dat")))
         forced = window_figures(read_window(os.path.join(folder, "window_forced.dat")))
         worst = worst_landing(calibrated["pout_dbm"], forced["pout_dbm"])
+        code = read_code(os.path.join(folder, "run.log"))
+        step = abs(forced["pout_dbm"] - calibrated["pout_dbm"])
+        margin = code_margin(code, step)
     except MeasureError as error:
         print(f"whole_measure: {error}", file=sys.stderr)
         return 1
-    for name in ("pout_dbm", "h2_dbc", "h3_dbc", "efficiency_pct", "ptotal_mw"):
+    for name in ("pout_dbm", "h2_dbc", "h3_dbc", "crest_db", "efficiency_pct", "ptotal_mw"):
         print(f"{name} = {calibrated[name]:.4f}")
     print(f"pout_forced_dbm = {forced['pout_dbm']:.4f}")
     print(f"pout_worst_db = {worst:.4f}")
+    print(f"step_db = {step:.4f}")
+    print(f"code_margin = {margin:.3f}")
     return 0
 
 

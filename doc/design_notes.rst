@@ -72,3 +72,40 @@ Benches
 - **Window indices were lost after linearize.** ``linearize`` makes a new plot, in which the
   measured done times do not exist. Fix: the sample indices are computed and kept in
   variables before ``linearize``.
+- **The late-carrier run stopped at the first code step.** With no carrier running, trapezoidal
+  integration reported a timestep too small at 450 ns, where code 16 is applied. Fix: the
+  late-carrier benches integrate with Gear. The whole bench, whose carrier runs throughout,
+  keeps the trapezoidal rule.
+- **One deck cannot run two co-simulated cases.** After ``reset`` the Icarus simulation reported
+  that it had already run and the second case had no logic. Fix: the late and missing carrier
+  cases are two decks around one include file.
+- **A carrier that starts while en is high overstresses M1 at ff_cold.** A first version of the
+  missing-carrier case started the carrier 750 ns after en, inside the code-31 trial, and VDS
+  reached 2.05 V before done. Starting it after done, at the fallback code 16, gives the same
+  2.05 V within 2.5 ns of the carrier's start, against 1.84 V at code 16 in steady state. Cause:
+  the last driver stage rests at 0 V without a carrier, and its mean rises to half of vdd_pa
+  when the carrier starts. C_c couples that step to the gate, which sits about 0.4 V high until
+  R_B discharges it. Not fixed. The port rule that rf_in runs before en rises keeps normal use
+  clear of it, since en then rises at code 0 (design review R6).
+
+Calibration range and accuracy
+------------------------------
+
+These are open and listed on ``signoff/pending``. Figures are from the schematic.
+
+- **The code margin fails at ss_cold.** ss_cold lands at code 27, where one code moves the output
+  by only 0.15 dB, so the threshold's 3σ of 0.45 dB spans three codes and the margin to code 30
+  is −0.61 codes. Two causes add up. The stage works near its voltage limit at 0.95 V, so the
+  power per millivolt of bias falls. The foot's incremental resistance also falls as its current
+  rises, so the step in millivolts drops from 18 mV at code 17 to 14 mV at code 27. Moving the
+  landing down by one code at ss_cold needs the range re-planned, because ff_cold already lands
+  at code 10 with 0.18 codes of margin.
+- **The range does not reach 0 dBm at ss with 0.95 V and 85 °C.** The pa bench at that
+  crossing gives −0.16 dBm at code 31 and −0.42 dBm at code 28, and 0.1 dBm at code 28 at ss
+  with res and cap low. The output stage needs more current capability at the weak corners, or
+  a lower load resistance, and the design map must then hold the stress rule at ff_cold.
+- **The peak detector reads the crest.** H2 and H3 at −22 to −26 dBc lift the peak of rf_out by
+  0.32 to 0.84 dB above its fundamental, depending on the corner. The trip is placed on the
+  fundamental, so each corner lands 0.3 to 0.5 dB low. The landing cannot simply be raised,
+  since ss_cold would then need code 29 or 30. A detector that averages the positive and
+  negative peaks would cancel H2, and lower harmonics at rf_out would cut both terms.

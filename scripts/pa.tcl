@@ -76,8 +76,14 @@ while {[gets $handle line] >= 0} {
 close $handle
 
 # REPORT
+# The final code is printed by the deck and judged only through the code margin row.
+if {![regexp {[ ,]code=([0-9]+)[,\s]} $output -> final_code]} {
+    fail "the whole bench printed no final code"
+}
+dict set measured final_code [list $final_code "" schematic]
 set rows {
-    code_window  "final code"             code       ""
+    final_code   "final code"             code       ""
+    code_margin  "code margin"            ""         codes
     pout_cal     "output power"           pout_dbm   dBm
     pout_quantised "worst landing"        ""         dB
     efficiency   "efficiency"             eta_pct    %

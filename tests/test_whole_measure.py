@@ -36,6 +36,21 @@ def test_half_amplitude_is_six_db_down(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(-6.02, abs=0.01)
 
 
+def test_crest_of_a_pure_sine_is_zero(tmp_path):
+    figures = wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat")))
+    assert figures["crest_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_crest_of_an_in_phase_third_harmonic(tmp_path):
+    # sin(x) - 0.1 sin(3x) peaks at x = 90 degrees with 1.1 times the fundamental
+    path = tmp_path / "w.dat"
+    write_window(path)
+    window = wm.read_window(str(path))
+    phase = 2 * math.pi * wm.F0 * (window["tw"] - window["tw"][0])
+    window["vout"] = 0.31623 * (np.sin(phase) - 0.1 * np.sin(3 * phase))
+    assert wm.window_figures(window)["crest_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
+
+
 def test_harmonics_in_dbc(tmp_path):
     figures = wm.window_figures(wm.read_window(write_window(tmp_path / "w.dat", h2=0.1, h3=0.0316228)))
     assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
@@ -90,3 +105,55 @@ def test_not_a_number():
 def test_main_fails_on_empty_folder(tmp_path, capsys):
     assert wm.main(["whole_measure", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# CODE WINDOW
+
+def test_code_margin_known_answer():
+    # 0.45 dB over 0.3 dB is 1.5 codes of threshold; bias 3 * (0.1141 + 0.0206 * 19) = 1.5165 codes
+    assert wm.code_margin(19, 0.3) == pytest.approx(11 - math.hypot(1.5, 1.5165), abs=1e-4)
+
+
+def test_code_margin_takes_the_nearer_edge():
+    low = wm.code_margin(10, 0.3)
+    high = wm.code_margin(28, 0.3)
+    assert low == pytest.approx(2 - math.hypot(1.5, 3 * (0.1141 + 0.0206 * 10)), abs=1e-4)
+    assert high == pytest.approx(2 - math.hypot(1.5, 3 * (0.1141 + 0.0206 * 28)), abs=1e-4)
+    assert high < low
+
+
+def test_code_margin_small_step_costs_codes():
+    assert wm.code_margin(27, 0.15) < 0 < wm.code_margin(27, 0.3)
+
+
+@pytest.mark.parametrize("step", [0.0, -0.2, float("nan"), None])
+def test_code_margin_rejects_a_missing_step(step):
+    with pytest.raises(wm.MeasureError, match="not a step"):
+        wm.code_margin(17, step)
+
+
+def test_code_margin_rejects_a_code_outside_five_bits():
+    with pytest.raises(wm.MeasureError, match="5-bit"):
+        wm.code_margin(32, 0.3)
+
+
+def test_read_code_from_run_log():
+    assert wm.read_code(os.path.join(CASES, "whole_run.log")) == 17
+
+
+def test_read_code_missing_log(tmp_path):
+    with pytest.raises(wm.MeasureError, match="missing"):
+        wm.read_code(str(tmp_path / "run.log"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("clipped = 0\n", "found 0"),
+    ("code = 17\ncode = 18\n", "found 2"),
+    ("code = seventeen\n", "not a number"),
+    ("code = 17.5\n", "5-bit"),
+])
+def test_read_code_garbled_log(tmp_path, text, message):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(wm.MeasureError, match=message):
+        wm.read_code(str(path))

@@ -27,23 +27,38 @@ amplifiers with on-chip passive output network in nanometric technologies".
 
 ## Results
 
-All figures are from the schematic (transistor level, no layout) in ngspice, on run
-`signoff sim signoff/adamant_wren.toml whole --corner tt` of this tree. The other corners are run
-by `make test`; rows not met there are listed in `signoff/pending`.
+Every figure below is from the schematic (transistor level, estimated wire loads, no layout) in
+ngspice 45. The whole-circuit figures come from `signoff run signoff/adamant_wren.toml`, as run
+by `make test` on a clean clone of this tree, where the FSM runs inside each whole run. No figure
+comes from the model or from an extracted layout yet.
 
-| Figure | Limit | tt, schematic |
-|---|---|---|
-| Final code | 10 to 28 (project row) | see below |
-| Output power | 0 ± 1 dBm | see below |
-| Worst landing within one code step | ≤ 1 dB | see below |
-| Efficiency from the 1.0 V rail | ≥ 20 % | see below |
-| Second, third harmonic | ≤ −20 dBc | see below |
-| Peak drain-source, drain-gate voltage | ≤ 1.95 V | see below |
-| Enable to final code | ≤ 1000 ns | see below |
-| Total supply power | ≤ 7 mW | see below |
+| Figure | Limit | tt | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Final code | 8 to 30 | 17 | 27 | 18 | 10 |
+| Code margin, 3σ of threshold and bias in codes | ≥ 0 codes | 6.9 | **−0.61** | 7.6 | 0.18 |
+| Output power (dBm) | 0 ± 1 | −0.48 | −0.29 | −0.54 | −0.41 |
+| Worst landing within one code step (dB) | ≤ 1 | 0.77 | 0.44 | 0.78 | 0.70 |
+| Code step at the landing (dB) | | 0.28 | 0.15 | 0.24 | 0.29 |
+| Efficiency from the 1.0 V rail (%) | ≥ 20 | 22.9 | 21.5 | 20.2 | 21.4 |
+| Second harmonic (dBc) | ≤ −20 | −23.9 | −25.0 | −22.1 | −26.3 |
+| Third harmonic (dBc) | ≤ −20 | −24.5 | −34.0 | −22.4 | −23.1 |
+| Crest of rf_out over its fundamental (dB) | | 0.52 | 0.32 | 0.84 | 0.35 |
+| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.72 | 1.56 | 1.77 | 1.82 |
+| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.37 | 1.13 | 1.49 | 1.48 |
+| Enable to final code (ns) | ≤ 1000 | 790 | 790 | 790 | 790 |
+| Total supply power (mW) | ≤ 7 at tt | 4.04 | 4.44 | 4.54 | 4.36 |
+
+The detector-plus-comparator threshold error over 40 mismatch samples at tt is 0.135 dB (σ),
+with 0.42 dB as its 3σ bound about the mean against the specification's 0.6 dB. The calibrated
+power budget (worst landing plus 3σ of threshold) reads 1.18 dB against 1.0 dB, because the peak
+detector reads the crest of rf_out, which the harmonics lift by 0.3 to 0.8 dB, so every corner
+lands 0.3 to 0.5 dB low. That goal, the code margin at ss_cold and the late-carrier case are open
+and listed in `signoff/pending` with their causes. The stretch rows (30 % at tt, −25 dBc) are
+missed.
 
 The design map at tt chooses W 33.7 µm, VGB 0.925 V, VGA 0.5 V, 3.75 nH, Cs 2.11 pF and
-Cp 1.82 pF, and predicts 0.0 dBm at 30.5 % (`make designmap`, model of the map, sine gate drive).
+Cp 1.82 pF, and predicts 0.0 dBm at 30.5 % (`make designmap`, map model, sine gate drive). The
+schematic reaches 22.9 % at tt because the driver draws 0.52 mW against the map's 0.15 mW.
 
 ## Getting started
 
@@ -59,6 +74,7 @@ make test    # unit tests, FSM test, then signoff run on every configuration in 
 | `make designmap POUT=0 VDD=1.0 QIND=10 CORNER=tt` | prints the efficiency design map and its chosen point, writes `build/designmap/CORNER.json` and `doc/plots/designmap_eta_CORNER.png` |
 | `make pa CORNER=tt TEMP=27` | runs the whole bench at one corner (`ss`, `ff`, or a corner name) and prints code, power, harmonics, efficiency and stress beside the map |
 | `make rtl` | compiles the FSM for the d_cosim runs |
+| `make crossings` | runs the pa, dac, detector_mc and comparator benches once at the range crossings of `benches/crossings.toml` |
 | `make test` | pytest, the FSM's Icarus test, and `signoff run signoff/adamant_wren.toml` |
 | `make layout`, `make sweep` | not built yet (listed in `signoff/pending`) |
 
