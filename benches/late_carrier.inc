@@ -10,6 +10,12 @@ V18 vdd18 0 {vdd18}
 Vrf rf_s 0 pulse(0 {vdd} {rf_delay} 40p 40p 164.08p 408.163p)
 Rrf rf_s rf_in 100
 
+* Without a carrier the solver stops with a timestep too small at the first code step after
+* en. This source repeats the carrier's edges on a node of its own, so the run keeps the whole
+* bench's breakpoints. It drives nothing.
+Vtiming timing 0 pulse(0 {vdd} 0 40p 40p 164.08p 408.163p)
+Rtiming timing 0 1k
+
 * REFERENCE
 Vref vref_s 0 1.2
 Rref vref_s vref 1k
@@ -39,9 +45,6 @@ aout [code4_d code3_d code2_d code1_d code0_d done_d clipped_d]
 Cdone done 0 20f
 Cclipped clipped 0 20f
 
-* Trapezoidal integration stops at the first code step when no carrier is running
-* (timestep too small at 450 ns), so this bench integrates with Gear.
-.options method=gear
 
 .control
 set num_threads=1

@@ -72,10 +72,13 @@ Benches
 - **Window indices were lost after linearize.** ``linearize`` makes a new plot, in which the
   measured done times do not exist. Fix: the sample indices are computed and kept in
   variables before ``linearize``.
-- **The late-carrier run stopped at the first code step.** With no carrier running, trapezoidal
-  integration reported a timestep too small at 450 ns, where code 16 is applied. Fix: the
-  late-carrier benches integrate with Gear. The whole bench, whose carrier runs throughout,
-  keeps the trapezoidal rule.
+- **The late-carrier run stopped at the first code step.** With no carrier running, ngspice
+  reported a timestep too small 0.4 ns after the clock edge that applies code 16, where the
+  co-simulated code changes. Gear integration moved the failure to other corners, and a 2 ps step
+  limit moved it to the next code step. Cause: without the carrier's pulse edges the solver takes
+  long steps and cannot place the logic's output event. Fix: the late-carrier benches keep an
+  isolated source with the carrier's edges, which drives nothing, so the run has the whole
+  bench's breakpoints.
 - **One deck cannot run two co-simulated cases.** After ``reset`` the Icarus simulation reported
   that it had already run and the second case had no logic. Fix: the late and missing carrier
   cases are two decks around one include file.

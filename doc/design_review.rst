@@ -76,12 +76,13 @@ built yet. Every open item is on ``signoff/pending``.
        ends at code 16 (all low) or code 0 (all high).
      - ``tests/fsm/sar_fsm_tb.sv`` (cmp stuck low and stuck high) passes. On transistors
        (``whole_missing``, carrier from 840 ns after en, after done) the search ends clipped at
-       code 16, but at ff_cold VDS reaches 2.05 V 2.5 ns after the carrier starts (open). The
-       driver's output steps from a static level to its mean when the carrier starts, C_c
-       passes that step to the gate, and the bias is briefly about 0.4 V high. A carrier 400 ns
-       after en (``whole_late``) arrives after the first decision, so the decisions disagree,
-       clipped stays low, and the trial at code 24 drives VDS to 2.05 V at ff_cold (open). The
-       FSM only sees a carrier that is missing at all five decisions.
+       code 16 at every corner, but at ff_cold VDS reaches 2.05 V 2.5 ns after the carrier
+       starts (open). The driver's output steps from a static level to its mean when the
+       carrier starts, C_c passes that step to the gate, and the bias is briefly about 0.4 V
+       high. A carrier 400 ns after en (``whole_late``) arrives after the first decision, so the
+       decisions disagree and clipped stays low at every corner. tt, ss_cold and ff_hot still
+       land on their codes, but ff_cold ends at code 16 against 10 and VDS reaches 2.05 V
+       (open). The FSM only sees a carrier that is missing at all five decisions.
    * - C1
      - A part that needs code 31 reads low at every trial and is clipped to code 16, about 3 dB
        low. A nominal landing at code 29 with a 0.45 dB (3σ) threshold error lands there.

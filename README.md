@@ -52,8 +52,10 @@ The detector-plus-comparator threshold error over 40 mismatch samples at tt is 0
 with 0.42 dB as its 3σ bound about the mean against the specification's 0.6 dB. The calibrated
 power budget (worst landing plus 3σ of threshold) reads 1.18 dB against 1.0 dB, because the peak
 detector reads the crest of rf_out, which the harmonics lift by 0.3 to 0.8 dB, so every corner
-lands 0.3 to 0.5 dB low. That goal, the code margin at ss_cold and the late-carrier case are open
-and listed in `signoff/pending` with their causes. The stretch rows (30 % at tt, −25 dBc) are
+lands 0.3 to 0.5 dB low. That goal, the code margin at ss_cold and the stress at ff_cold when the carrier starts after
+en (2.05 V, `whole_late` and `whole_missing`) are open and listed in `signoff/pending` with their
+causes. With the carrier missing through the search, the FSM ends clipped at code 16 at every
+corner. The stretch rows (30 % at tt, −25 dBc) are
 missed.
 
 The design map at tt chooses W 33.7 µm, VGB 0.925 V, VGA 0.5 V, 3.75 nH, Cs 2.11 pF and
