@@ -12,8 +12,9 @@ Vdd18 vdd18 0 {vdd18}
 Vlogic vlogic 0 {vdd18}
 
 * INPUTS
-* Each input sees the detector output filter (10 kohm, 0.3 pF). With swing at 1 the differential
-* input changes sign at 100 ns, so that a rising and a falling output are both timed.
+* Each input sees nearly the detector's output filter (10 kohm here against its 12 kohm, and
+* 0.3 pF). With swing at 1 the differential input changes sign at 100 ns, so that a rising and a
+* falling output are both timed.
 Vinp inp_src 0 pulse({vcm+dv/2} {vcm+dv/2-swing*dv} 100n 1n 1n 99n 200n)
 Vinn inn_src 0 pulse({vcm-dv/2} {vcm-dv/2+swing*dv} 100n 1n 1n 99n 200n)
 Rinp inp_src inp 10k

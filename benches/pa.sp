@@ -1,22 +1,11 @@
 * output stage at a fixed code: power, harmonics, crest, efficiency and stress
 .param code=16
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
-.include $ROOT/benches/pa_stimulus.inc
+.include $ROOT/benches/fixed_code.inc
 
-* CODE AND ENABLE
-Ven en_s 0 {vdd18}
-Ren en_s en 1k
-Vc0 c0_s 0 {b0*vdd18}
-Vc1 c1_s 0 {b1*vdd18}
-Vc2 c2_s 0 {b2*vdd18}
-Vc3 c3_s 0 {b3*vdd18}
-Vc4 c4_s 0 {b4*vdd18}
-Rc0 c0_s c0 100
-Rc1 c1_s c1 100
-Rc2 c2_s c2 100
-Rc3 c3_s c3 100
-Rc4 c4_s c4 100
+* CARRIER
+* 0 to vdd_pa square wave with 40 ps edges through 100 ohm
+Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p 164.08p 408.163p)
+Rrf rf_s rf_in 100
 
 * AMPLIFIER
 Xdrv rf_in en drv vdd_pa 0 pa_driver

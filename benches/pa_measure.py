@@ -2,20 +2,12 @@
 """Per-code power, harmonics, crest and efficiency from the pa bench's windows."""
 
 import glob
-import math
 import os
 import re
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import whole_measure as wm  # noqa: E402
-
-
-def crest_db(window):
-    first = wm.harmonics(window["tw"], window["vout"], count=1)[0]
-    return 20 * math.log10(float(np.max(window["vout"])) / first)
 
 
 def main(argv):
@@ -28,18 +20,17 @@ def main(argv):
     try:
         for path in paths:
             code = int(re.search(r"window_code(\d+)$", path).group(1))
-            window = wm.read_window(path)
-            figures = wm.window_figures(window)
-            rows.append((code, figures, crest_db(window)))
+            figures = wm.window_figures(wm.read_window(path))
+            rows.append((code, figures))
     except (wm.MeasureError, AttributeError) as error:
         print(f"pa_measure: {error}", file=sys.stderr)
         return 1
     previous = None
-    for code, figures, crest in sorted(rows, key=lambda row: row[0]):
+    for code, figures in sorted(rows, key=lambda row: row[0]):
         print(f"pout_dbm_c{code} = {figures['pout_dbm']:.3f}")
         print(f"h2_dbc_c{code} = {figures['h2_dbc']:.2f}")
         print(f"h3_dbc_c{code} = {figures['h3_dbc']:.2f}")
-        print(f"crest_db_c{code} = {crest:.3f}")
+        print(f"crest_db_c{code} = {figures['crest_db']:.3f}")
         print(f"efficiency_pct_c{code} = {figures['efficiency_pct']:.2f}")
         if previous is not None and code == previous[0] + 1:
             print(f"step_db_c{code} = {figures['pout_dbm'] - previous[1]:.3f}")

@@ -15,8 +15,9 @@ COLUMNS = ("tw", "vout", "vpa", "ipa", "v18", "i18")
 
 # CODE WINDOW
 # Final codes from 8 to 30 are good landings. The threshold's 3 sigma is the calibration
-# budget's random part. The bias mismatch in code steps is the line through the bias_mc rows'
-# limits, 0.32 codes at code 10 and 0.67 at code 27 (sigma at tt), which the rows hold.
+# budget's random part, held by the row threshold_sigma_budget. The bias mismatch in code steps
+# is the line through the bias_mc rows' limits, 0.32 codes at code 10 and 0.67 at code 27
+# (sigma at tt), which those rows hold.
 WINDOW = (8, 30)
 THRESHOLD_3SIGMA_DB = 0.45
 BIAS_SIGMA_CODES = (0.1141, 0.0206)

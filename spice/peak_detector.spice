@@ -33,7 +33,7 @@ Xdet4 vdd18 gate hold_det vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74
 Xdet5 vdd18 gate hold_det vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsink_det1 hold_det sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 1% current match
 Xsink_det2 hold_det sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc_det hold_det vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 3 ns time constant at 10 uA
+Xc_det hold_det vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 10 mV droop between crests at the 10 uA bleed
 Xr_filter_det hold_det det vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 12 kohm, 4 ns with the filter capacitor
 Xc_filter_det det vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, takes the gate-source feedthrough down 40 times
 

@@ -48,19 +48,18 @@ comes from the model or from an extracted layout yet.
 | Enable to final code (ns) | ≤ 1000 | 790 | 790 | 790 | 790 |
 | Total supply power (mW) | ≤ 7 at tt | 4.04 | 4.44 | 4.54 | 4.36 |
 
-The detector-plus-comparator threshold error over 40 mismatch samples at tt is 0.135 dB (σ),
-with 0.42 dB as its 3σ bound about the mean against the specification's 0.6 dB. The calibrated
-power budget (worst landing plus 3σ of threshold) reads 1.18 dB against 1.0 dB, because the peak
-detector reads the crest of rf_out, which the harmonics lift by 0.3 to 0.8 dB, so every corner
-lands 0.3 to 0.5 dB low. That goal, the code margin at ss_cold and the stress at ff_cold when the carrier starts after
-en (2.05 V, `whole_late` and `whole_missing`) are open and listed in `signoff/pending` with their
-causes. With the carrier missing through the search, the FSM ends clipped at code 16 at every
-corner. The stretch rows (30 % at tt, −25 dBc) are
-missed.
+The detector-plus-comparator threshold error over 40 mismatch samples at tt is 0.135 dB (σ), with
+0.42 dB as its 3σ bound about the mean against the specification's 0.6 dB. The calibrated power
+budget (worst landing plus 3σ of threshold) reads 1.18 dB against 1.0 dB, because the peak detector
+reads the crest of rf_out, which the harmonics lift by 0.3 to 0.8 dB, so every corner lands 0.3 to
+0.5 dB low. That goal, the code margin at ss_cold and the stress at ff_cold when the carrier starts
+after en (2.05 V, `whole_late` and `whole_missing`) are open and listed in `signoff/pending` with
+their causes. With the carrier missing through the search, the FSM ends clipped at code 16 at every
+corner. The stretch rows (30 % at tt, −25 dBc) are missed.
 
 The design map at tt chooses W 33.7 µm, VGB 0.925 V, VGA 0.5 V, 3.75 nH, Cs 2.11 pF and
 Cp 1.82 pF, and predicts 0.0 dBm at 30.5 % (`make designmap`, map model, sine gate drive). The
-schematic reaches 22.9 % at tt because the driver draws 0.52 mW against the map's 0.15 mW.
+schematic reaches 22.9 % at tt largely because the driver draws 0.52 mW against the map's 0.15 mW.
 
 ## Getting started
 
