@@ -10,8 +10,10 @@ CORNER ?= tt
 TEMP ?= 27
 
 export TMPDIR := /tmp
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all rtl designmap pa crossings test test-python test-fsm signoff layout sweep clean
+.PHONY: all rtl designmap pa crossings mismatch test test-python test-fsm signoff layout layout-gds sweep clean
 
 all: rtl
 
@@ -31,9 +33,20 @@ build/rtl/sar_fsm_tb: rtl/sar_fsm.sv tests/fsm/sar_fsm_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # DESIGN MAP
+# The driver's power and gate swing come from transistor runs of the built driver chain at the
+# map's corner and at every stress corner.
+STRESS_CORNERS ?= tt,ss_cold,ff_hot,ff_cold
+DRIVER_RUNS = build/designmap/driver/spec/driver
+MAP_CORNERS = $(sort $(CORNER) $(subst $(comma), ,$(STRESS_CORNERS)))
+M1_WIDTH = $(shell sed -n 's/^XM1 .* w=\([0-9.]*\) .*/\1/p' spice/pa_core.spice)
+
 designmap:
 	mkdir -p build/designmap
+	$(SIGNOFF) sim benches/crossings.toml driver --corner $(subst $(space),$(comma),$(MAP_CORNERS)) \
+	  --out build/designmap/driver >/dev/null
 	$(PYTHON) designmap/designmap.py --pout $(POUT) --vdd $(VDD) --qind $(QIND) --corner $(CORNER) --vgb-max $(VGB_MAX) \
+	  --stress-corners $(STRESS_CORNERS) --driver-width "$(M1_WIDTH)" \
+	  $(foreach c,$(MAP_CORNERS),--driver-run $(c)=$(DRIVER_RUNS)/$(c)/run.log) \
 	  --json build/designmap/$(CORNER).json --png doc/plots/designmap_eta_$(CORNER).png
 
 # WHOLE AMPLIFIER FROM ENABLE
@@ -45,6 +58,10 @@ crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml pa dac detector_mc comparator \
 	  --corner ss_hot_low,ff_hot_low,ss_rc_low,rails_crossed --samples 0 --out build/crossings
 
+# WHOLE AMPLIFIER WITH MISMATCH AT THE RANGE ENDS, OUTSIDE CI
+mismatch: rtl
+	$(SIGNOFF) sim benches/mismatch.toml whole --corner ss_cold,ff_cold --out build/mismatch
+
 # TESTS AND SIGN-OFF
 test: test-python test-fsm signoff
 
@@ -54,11 +71,28 @@ test-python:
 test-fsm: build/rtl/sar_fsm_tb
 	vvp -n build/rtl/sar_fsm_tb
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the target fails when any of them fails.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout-gds
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# DRAWN CORE
+# layout-gds only draws the core, for CI's signoff run; layout also signs it off and reruns
+# the whole amplifier at tt on the extraction beside the schematic.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-gds:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl </dev/null >build/layout/magic.log
+	@grep "^pa_core layout" build/layout/magic.log
+
+layout: layout-gds rtl
+	$(SIGNOFF) run signoff/pa_core.toml
+	tclsh scripts/pa.tcl tt 27 --layout
 
 # NOT BUILT YET
-layout sweep:
+sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -1,8 +1,9 @@
 .include $ROOT/benches/whole_circuit.inc
 
 * CARRIER
-* Same square wave as the whole bench, held low until the deck's rf_delay.
-Vrf rf_s 0 pulse(0 {vdd} {rf_delay} 40p 40p 164.08p 408.163p)
+* Same square wave as the whole bench, held at the deck's rf_idle (0 low, 1 at vdd_pa) until its
+* rf_delay, because a synthesiser can stop at either level.
+Vrf rf_s 0 pulse({rf_idle*vdd} {vdd - rf_idle*vdd} {rf_delay} 40p 40p 164.08p 408.163p)
 Rrf rf_s rf_in 100
 
 * Without a carrier the solver stops with a timestep too small at the first code step after

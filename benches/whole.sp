@@ -18,7 +18,7 @@ Cforce force 0 10f
 
 .control
 set num_threads=1
-save rf_out vdd_pa vdd18 i(vpa) i(v18) en done clipped code4 code3 code2 code1 code0 xtop.drain xtop.xcore.gate
+save rf_out vdd_pa vdd18 i(vpa) i(v18) rf_in i(vrf) en done clipped code4 code3 code2 code1 code0 xtop.drain xtop.xcore.gate
 tran 6.37755p 1580n 0 5p
 
 let t_stop = 1580n
@@ -36,7 +36,7 @@ if code_read gt 0 and t_done2 gt t_done
   let j1 = floor((t_done2 + 60n)/6.37755p)
   set first = "$&i1"
   set second = "$&j1"
-  linearize v(rf_out) v(vdd_pa) i(vpa) v(vdd18) i(v18)
+  linearize v(rf_out) v(vdd_pa) i(vpa) v(vdd18) i(v18) v(rf_in) i(vrf)
   let samples = 122*64
   let i1 = $first
   let i2 = i1 + samples - 1
@@ -48,18 +48,22 @@ if code_read gt 0 and t_done2 gt t_done
   let ipa = i(vpa)[$&i1,$&i2]
   let v18 = v(vdd18)[$&i1,$&i2]
   let i18 = i(v18)[$&i1,$&i2]
+  let vrf_in = v(rf_in)[$&i1,$&i2]
+  let irf_in = i(vrf)[$&i1,$&i2]
   setscale tw
   set wr_vecnames
   set wr_singlescale
-  wrdata window_cal.dat vout vpa ipa v18 i18
+  wrdata window_cal.dat vout vpa ipa v18 i18 vrf_in irf_in
   let tw = time[$&j1,$&j2]
   let vout = v(rf_out)[$&j1,$&j2]
   let vpa = v(vdd_pa)[$&j1,$&j2]
   let ipa = i(vpa)[$&j1,$&j2]
   let v18 = v(vdd18)[$&j1,$&j2]
   let i18 = i(v18)[$&j1,$&j2]
+  let vrf_in = v(rf_in)[$&j1,$&j2]
+  let irf_in = i(vrf)[$&j1,$&j2]
   setscale tw
-  wrdata window_forced.dat vout vpa ipa v18 i18
+  wrdata window_forced.dat vout vpa ipa v18 i18 vrf_in irf_in
 else
   echo "whole: the second done did not rise, no windows"
 end

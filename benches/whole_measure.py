@@ -12,14 +12,14 @@ F0 = 2.45e9
 LOAD_OHM = 50.0
 CYCLES = 122
 COLUMNS = ("tw", "vout", "vpa", "ipa", "v18", "i18")
+WHOLE_COLUMNS = COLUMNS + ("vrf_in", "irf_in")  # the whole bench adds the carrier at rf_in
 
 # CODE WINDOW
-# Final codes from 8 to 30 are good landings. The threshold's 3 sigma is the calibration
-# budget's random part, held by the row threshold_sigma_budget. The bias mismatch in code steps
-# is the line through the bias_mc rows' limits, 0.32 codes at code 10 and 0.67 at code 27
-# (sigma at tt), which those rows hold.
+# Final codes from 8 to 30 are good landings. The bias mismatch in code steps is the line
+# through the bias_mc rows' limits, 0.32 codes at code 10 and 0.67 at code 27 (sigma at tt),
+# which those rows hold. The threshold's spread is left to the goal code_margin_db, which takes
+# it from the detector_mc run.
 WINDOW = (8, 30)
-THRESHOLD_3SIGMA_DB = 0.45
 BIAS_SIGMA_CODES = (0.1141, 0.0206)
 
 
@@ -27,20 +27,20 @@ class MeasureError(Exception):
     pass
 
 
-def read_window(path):
+def read_window(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: window file missing")
     with open(path) as handle:
         header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise MeasureError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(header)}")
+        if tuple(header) != tuple(columns):
+            raise MeasureError(f"{path}: expected columns {' '.join(columns)}, found {' '.join(header)}")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != len(COLUMNS):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+            if len(fields) != len(columns):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -50,7 +50,7 @@ def read_window(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite sample")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def harmonics(time, signal, f0=F0, count=3):
@@ -75,6 +75,14 @@ def supply_mw(voltage, current):
     power = -float(np.mean(voltage * current)) * 1e3
     if power <= 0:
         raise MeasureError(f"supply delivers {power:.4g} mW, which is not a supply")
+    return power
+
+
+def rf_in_drive_mw(voltage, current):
+    """Mean power into the rf_in pin, from the carrier source's current into its positive pin."""
+    power = -float(np.mean(voltage * current)) * 1e3
+    if power <= 0:
+        raise MeasureError(f"rf_in takes {power:.4g} mW, which a passive input cannot")
     return power
 
 
@@ -127,36 +135,37 @@ def read_code(path):
     return int(code)
 
 
-def code_margin(code, step_db):
-    """Distance of the code from the window's nearer edge, less 3 sigma of threshold and bias, in codes."""
+def code_room(code, step_db):
+    """Distance of the code from the window's nearer edge, less 3 sigma of bias mismatch, in dB."""
     if not 0 <= code <= 31:
         raise MeasureError(f"code {code} is not a 5-bit code")
     if step_db is None or not math.isfinite(step_db) or step_db <= 0:
         raise MeasureError(f"code step of {step_db} dB is not a step")
-    threshold_codes = THRESHOLD_3SIGMA_DB / step_db
     bias_codes = 3 * (BIAS_SIGMA_CODES[0] + BIAS_SIGMA_CODES[1] * code)
-    spread = math.hypot(threshold_codes, bias_codes)
-    return min(code - WINDOW[0], WINDOW[1] - code) - spread
+    return (min(code - WINDOW[0], WINDOW[1] - code) - bias_codes) * step_db
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        calibrated = window_figures(read_window(os.path.join(folder, "window_cal.dat")))
-        forced = window_figures(read_window(os.path.join(folder, "window_forced.dat")))
+        window = read_window(os.path.join(folder, "window_cal.dat"), WHOLE_COLUMNS)
+        calibrated = window_figures(window)
+        rf_in_mw = rf_in_drive_mw(window["vrf_in"], window["irf_in"])
+        forced = window_figures(read_window(os.path.join(folder, "window_forced.dat"), WHOLE_COLUMNS))
         worst = worst_landing(calibrated["pout_dbm"], forced["pout_dbm"])
         code = read_code(os.path.join(folder, "run.log"))
         step = abs(forced["pout_dbm"] - calibrated["pout_dbm"])
-        margin = code_margin(code, step)
+        room = code_room(code, step)
     except MeasureError as error:
         print(f"whole_measure: {error}", file=sys.stderr)
         return 1
     for name in ("pout_dbm", "h2_dbc", "h3_dbc", "crest_db", "efficiency_pct", "ptotal_mw"):
         print(f"{name} = {calibrated[name]:.4f}")
+    print(f"rf_in_drive_mw = {rf_in_mw:.4f}")
     print(f"pout_forced_dbm = {forced['pout_dbm']:.4f}")
     print(f"pout_worst_db = {worst:.4f}")
     print(f"step_db = {step:.4f}")
-    print(f"code_margin = {margin:.3f}")
+    print(f"code_room_db = {room:.4f}")
     return 0
 
 

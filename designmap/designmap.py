@@ -28,6 +28,8 @@ VDD_MIN = 0.95
 STRESS_LIMIT = 1.85  # 0.1 V inside the specification's 1.95 V, kept for extraction
 KNEE = 0.2
 TRIAL_DB = 2.0  # highest search trial, 8 code steps above target
+REACH_DB = 0.75  # power the bias range must still reach above target at every corner
+VGB_REACH = 1.10  # gate bias that the DAC gives near code 28 at ss_cold, leaving the top codes as margin
 HARMONIC_LIMIT = -22.0
 MIM_FACTORS = (1 - nfet_sweep.MIM_SPREAD, 1.0, 1 + nfet_sweep.MIM_SPREAD)
 DRIVER_FACTOR = 1.5
@@ -44,7 +46,7 @@ CALIBRATION_SAMPLES = 180
 CHECK_BUDGET = 3000
 
 # Corners that fail most often go first, so a rejected point costs one corner.
-STRESS_ORDER = ("ff_cold", "ff_hot", "ss_cold", "tt")
+STRESS_ORDER = ("ff_cold", "ff_hot", "ss_hot_low", "ss_cold", "tt")
 
 WORST_FIGURES = (("vds_peak", "VDS peak", True, "V"), ("vgd_peak", "VGD peak", True, "V"),
                  ("knee", "knee", False, "V"), ("eta_pct", "efficiency", False, "%"))
@@ -97,7 +99,45 @@ def largest_passing(network):
     return chosen, found
 
 
-def evaluate_map(table, caps, vrf, vdd, power, qind, vgb_axis=VGB_AXIS):
+def driver_power(cgg_per_um, width, vdd, driver, corner):
+    """Driver chain power: the corner's transistor run per um of M1 where given, else k Cgg VDD^2 f0."""
+    if driver is None:
+        return DRIVER_FACTOR * cgg_per_um * width * vdd ** 2 * F0
+    return driver["runs"][corner]["watt_per_um"] * width
+
+
+def gate_amplitude(point, corner, driver):
+    """Gate swing at a corner: the driver runs' ratio to the map's corner, else the rail's ratio."""
+    if driver is None:
+        return point["vga"] * corner.vdd / point["vdd"]
+    runs = driver["runs"]
+    return point["vga"] * runs[corner.name]["vga"] / runs[driver["corner"]]["vga"]
+
+
+def read_driver_run(path, width):
+    """Driver power per um of M1 and gate swing from one driver bench log."""
+    if not os.path.isfile(path):
+        raise DesignError(f"{path}: driver run log missing")
+    found = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            name, separator, value = line.strip().partition(" = ")
+            if separator and name in ("p_driver_mw", "vga_v"):
+                if name in found:
+                    raise DesignError(f"{path}: {name} printed twice")
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    raise DesignError(f"{path}: {name} is not a number: {value}") from None
+    for name in ("p_driver_mw", "vga_v"):
+        if name not in found:
+            raise DesignError(f"{path}: no {name} line")
+        if not found[name] > 0:
+            raise DesignError(f"{path}: {name} = {found[name]:g} is not positive")
+    return {"watt_per_um": 1e-3 * found["p_driver_mw"] / width, "vga": found["vga_v"], "mw": found["p_driver_mw"]}
+
+
+def evaluate_map(table, caps, vrf, vdd, power, qind, vgb_axis=VGB_AXIS, driver=None, corner="tt"):
     vgb, vga = np.meshgrid(vgb_axis, VGA_AXIS, indexing="ij")
     terms = drain_terms(table, vgb, vga, vrf, vdd)
     eta_mos = efficiency(terms, vrf, vdd)
@@ -119,7 +159,7 @@ def evaluate_map(table, caps, vrf, vdd, power, qind, vgb_axis=VGB_AXIS):
 
     width = chosen["w_over_l"] * CHANNEL_L
     p_dc = terms["i0"] * chosen["w_over_l"] * vdd
-    p_driver = DRIVER_FACTOR * cgg_per_um * width * vdd ** 2 * F0
+    p_driver = driver_power(cgg_per_um, width, vdd, driver, corner)
     return {
         "vrf": vrf, "vgb": vgb, "vga": vga, "terms": terms, "eta_mos": eta_mos, "p_network": p_network,
         "cd_per_um": cd_per_um, "cgg_per_um": cgg_per_um, "ro_prime": ro_prime, "width": width,
@@ -162,13 +202,13 @@ def drain_swing(terms, impedances, w_over_l):
     return wave
 
 
-def corner_stress(point, corner, table, caps):
+def corner_stress(point, corner, table, caps, driver=None):
     # The driver runs from the drain rail, so the gate swing follows the corner's supply.
-    vga = point["vga"] * corner.vdd / point["vdd"]
+    vga = gate_amplitude(point, corner, driver)
     vrf = point["vrf"]
     cgg_per_um, cd_per_um = capacitances(caps, point["vgb"], vga, vrf, corner.vdd)
     c_drain = float(cd_per_um) * point["width"]
-    p_driver = DRIVER_FACTOR * float(cgg_per_um) * point["width"] * corner.vdd ** 2 * F0
+    p_driver = driver_power(float(cgg_per_um), point["width"], corner.vdd, driver, corner.name)
     cs = point["cs"] * corner.mim_factor
     cp = point["cp"] * corner.mim_factor
     impedances = {n: pi_network.transfer(n, OMEGA, point["inductance"], point["rp"], c_drain, cs, cp, LOAD)
@@ -181,7 +221,7 @@ def corner_stress(point, corner, table, caps):
     biases = CALIBRATION_VGB[inside]
     if len(biases) < 2:
         raise DesignError(f"{table.path}: no calibration bias keeps a gate swing of {vga:.3f} V on the table")
-    for case, gain in (("cal", 1.0), ("trial", 10 ** (TRIAL_DB / 20))):
+    for case, gain in (("cal", 1.0), ("reach", 10 ** (REACH_DB / 20)), ("trial", 10 ** (TRIAL_DB / 20))):
         target = v_out * gain
         vrf_corner = target * swing_ratio
         low, high = corner.vdd - vrf_corner, corner.vdd + vrf_corner
@@ -217,13 +257,16 @@ def corner_stress(point, corner, table, caps):
     result["knee"] = cal["knee"]
     result["eta_pct"] = cal["eta_pct"]
     failures = []
-    for case in ("cal", "trial"):
+    for case in ("cal", "reach", "trial"):
         if result[case]["status"] == "off table":
             failures.append(f"{case} drain swing of {result[case]['vrf']:.2f} V leaves the table")
     if cal["status"] == "below":
         failures.append(f"target out of reach for VGB up to {biases[-1]:g} V")
     if cal["status"] == "above":
         failures.append(f"target exceeded already at VGB {biases[0]:g} V")
+    reach = result["reach"]
+    if reach["status"] != "reached" or reach["vgb"] > VGB_REACH:
+        failures.append(f"+{REACH_DB:g} dB needs VGB {reach['vgb']:.3f} V ({reach['status']}), above {VGB_REACH:g} V")
     if result["vds_peak"] > STRESS_LIMIT:
         failures.append(f"VDS peak {result['vds_peak']:.3f} V")
     if result["vgd_peak"] > STRESS_LIMIT:
@@ -235,11 +278,11 @@ def corner_stress(point, corner, table, caps):
     return result
 
 
-def stress_check(point, tables, names, stop_early):
+def stress_check(point, tables, names, stop_early, driver=None):
     results = {}
     for name in names:
         table, caps = tables[name]
-        results[name] = corner_stress(point, CORNERS[name], table, caps)
+        results[name] = corner_stress(point, CORNERS[name], table, caps, driver)
         if stop_early and not results[name]["pass"]:
             break
     return results
@@ -258,7 +301,8 @@ def worst_corner(results, key, highest=True):
 
 
 # SEARCH
-def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS):
+def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS,
+           driver=None, corner="tt"):
     """Most efficient map point, over every drain swing, that meets the stress rule at every corner.
 
     Candidates are checked in falling efficiency, so the first that passes
@@ -267,7 +311,8 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
     ordered = [name for name in STRESS_ORDER if name in stress_names]
     ordered += [name for name in stress_names if name not in ordered]
 
-    grids = [evaluate_map(design_table, design_caps, vrf, vdd, power, qind, vgb_axis) for vrf in vrf_choices]
+    grids = [evaluate_map(design_table, design_caps, vrf, vdd, power, qind, vgb_axis, driver, corner)
+             for vrf in vrf_choices]
     candidates = []
     for number, grid in enumerate(grids):
         for i, j in zip(*np.nonzero(np.isfinite(grid["eta"]))):
@@ -278,7 +323,7 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
 
     for checks, (_, number, i, j) in enumerate(candidates[:CHECK_BUDGET], start=1):
         point = point_at(grids[number], i, j, vdd, power, qind)
-        if all(result["pass"] for result in stress_check(point, tables, ordered, True).values()):
+        if all(result["pass"] for result in stress_check(point, tables, ordered, True, driver).values()):
             return point, grids[number], checks
     if len(candidates) > CHECK_BUDGET:
         raise DesignError(f"stress search stopped after {CHECK_BUDGET} checks without a passing point")
@@ -369,15 +414,17 @@ def print_point(point, pout_dbm, crest):
 
 
 def print_stress(results):
-    print(f"Corners at the calibrated bias and at the highest trial (+{TRIAL_DB:g} dB), peaks taken at "
+    print(f"Corners at the calibrated bias, at +{REACH_DB:g} dB and at the highest trial (+{TRIAL_DB:g} dB), peaks at "
           f"VDD {VDD_MAX:g} V and the knee at {VDD_MIN:g} V, efficiency at the calibrated bias")
-    print(f"  {'corner':8s} {'VGB cal':>8s} {'VGB trial':>10s} {'vRF cal':>8s} {'vRF trial':>10s} "
+    print(f"  {'corner':10s} {'VGB cal':>8s} {'VGB +' + format(REACH_DB, 'g') + 'dB':>9s} {'VGB trial':>10s} "
+          f"{'vRF cal':>8s} {'vRF trial':>10s} "
           f"{'VDS pk':>7s} {'VGD pk':>7s} {'knee':>6s} {'eta %':>6s}  result")
     for name, result in results.items():
         cal, trial = result["cal"], result["trial"]
         verdict = "pass" if result["pass"] else "FAIL " + "; ".join(result["failures"])
         limited = "*" if trial["status"] == "below" else " "
-        print(f"  {name:8s} {cal['vgb']:8.3f} {trial['vgb']:9.3f}{limited} {cal['vrf']:8.3f} {trial['vrf']:10.3f} "
+        print(f"  {name:10s} {cal['vgb']:8.3f} {result['reach']['vgb']:9.3f} {trial['vgb']:9.3f}{limited} "
+              f"{cal['vrf']:8.3f} {trial['vrf']:10.3f} "
               f"{result['vds_peak']:7.3f} {result['vgd_peak']:7.3f} {result['knee']:6.3f} {cal['eta_pct']:6.1f}  "
               f"{verdict}")
     if any(result["trial"]["status"] == "below" for result in results.values()):
@@ -482,12 +529,15 @@ def parse_arguments(argv):
                         help="drain-current table in place of the ngspice sweep (vg, vd, id_per_wl)")
     parser.add_argument("--caps", action="append", metavar="[CORNER=]CSV",
                         help="capacitance table to go with --table (vg, vd, cgg/cdd/cgd/cdg_per_um)")
-    parser.add_argument("--stress-corners", default=",".join(STRESS_ORDER[::-1]),
+    parser.add_argument("--stress-corners", default="tt,ss_cold,ff_hot,ff_cold",
                         help="comma-separated corners for the stress rule")
     parser.add_argument("--vrf", type=float, help="hold the drain swing at this value instead of searching")
     parser.add_argument("--vgb-max", type=float, default=float(VGB_AXIS[-1]),
                         help="top of the VGB axis of the map, V (25 mV steps from 0)")
     parser.add_argument("--build", default="build/designmap", help="folder for the ngspice runs")
+    parser.add_argument("--driver-run", action="append", metavar="CORNER=LOG",
+                        help="driver bench log (p_driver_mw, vga_v) at a corner, for the map and every stress corner")
+    parser.add_argument("--driver-width", type=float, help="M1 width of the driver runs, um")
     return parser.parse_args(argv)
 
 
@@ -509,6 +559,16 @@ def run(args):
         raise DesignError(f"--vgb-max {args.vgb_max:g} must be a multiple of 0.025 V from 0.1 to "
                           f"{CALIBRATION_VGB[-1]:g} V")
     vgb_axis = axis(0.0, args.vgb_max, 0.025)
+    driver = None
+    if args.driver_run or args.driver_width is not None:
+        if not args.driver_run or args.driver_width is None or not args.driver_width > 0:
+            raise DesignError("--driver-run needs a positive --driver-width, and the other way round")
+        logs = table_arguments(args.driver_run, args.corner, "driver-run")
+        missing = [name for name in [args.corner] + stress_names if name not in logs]
+        if missing:
+            raise DesignError(f"no --driver-run for {', '.join(sorted(set(missing)))}")
+        driver = {"corner": args.corner, "width_um": args.driver_width,
+                  "runs": {name: read_driver_run(path, args.driver_width) for name, path in logs.items()}}
 
     tables = gather_tables(args, stress_names)
     design_table, design_caps = tables[args.corner]
@@ -517,9 +577,9 @@ def run(args):
 
     started = time.time()
     point, grid, checks = search(design_table, design_caps, tables, stress_names, args.vdd, power, args.qind,
-                                 vrf_choices, vgb_axis)
+                                 vrf_choices, vgb_axis, driver, args.corner)
     edges = map_edges(grid, point)
-    stress = stress_check(point, tables, stress_names, False)
+    stress = stress_check(point, tables, stress_names, False, driver)
     pout_dbm = predicted_pout(point)
     crest = crest_factors(point)
 
@@ -548,7 +608,11 @@ def run(args):
                 "step_v": 0.025, "chosen_on_edge": edges},
         "rules": {"harmonic_limit_dbc": HARMONIC_LIMIT, "mim_factors": list(MIM_FACTORS),
                   "stress_limit_v": STRESS_LIMIT, "knee_v": KNEE, "trial_db": TRIAL_DB,
-                  "vdd_max_v": VDD_MAX, "vdd_min_v": VDD_MIN, "driver_factor": DRIVER_FACTOR},
+                  "vdd_max_v": VDD_MAX, "vdd_min_v": VDD_MIN, "reach_db": REACH_DB, "vgb_reach_v": VGB_REACH,
+                  "driver": ({"source": "driver bench", "width_um": driver["width_um"],
+                              "runs": {name: {"p_driver_mw": run["mw"], "vga_v": run["vga"]}
+                                       for name, run in driver["runs"].items()}} if driver else
+                             {"source": "estimate", "factor": DRIVER_FACTOR})},
         "chosen": {
             "vgb_v": point["vgb"], "vga_v": point["vga"], "vrf_v": point["vrf"],
             "conduction_deg": point["conduction"], "class": operating_class(point["conduction"]),

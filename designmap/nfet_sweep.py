@@ -25,6 +25,8 @@ CORNERS = {
     "ss_cold": Corner("ss_cold", "ss", -20.0, 0.95, "high", "high", 1 + MIM_SPREAD),
     "ff_hot": Corner("ff_hot", "ff", 85.0, 1.05, "low", "low", 1 - MIM_SPREAD),
     "ff_cold": Corner("ff_cold", "ff", -20.0, 1.05, "high", "high", 1 + MIM_SPREAD),
+    # weakest crossing of the specification's ranges, where the reach rule binds
+    "ss_hot_low": Corner("ss_hot_low", "ss", 85.0, 0.95, "high", "high", 1 + MIM_SPREAD),
 }
 
 DEVICE_W = 10.0  # um, one finger

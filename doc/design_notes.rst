@@ -112,3 +112,51 @@ These are open and listed on ``signoff/pending``. Figures are from the schematic
   fundamental, so each corner lands 0.3 to 0.5 dB low. The landing cannot simply be raised,
   since ss_cold would then need code 29 or 30. A detector that averages the positive and
   negative peaks would cancel H2, and lower harmonics at rf_out would cut both terms.
+
+Range and efficiency re-plan
+----------------------------
+
+The pa bench figures below are from the schematic at fixed codes (``signoff sim
+benches/crossings.toml pa``); a landing is the code where the fundamental reaches 0 dBm plus
+about 0.1 dB, read between the bench's codes.
+
+- **The design map over-predicted the weak corner.** With the output stage of the first cut
+  the map said that ss_cold reaches +0.75 dB at a gate bias of 1.09 V, while the pa bench at
+  ss_cold saturates near +0.5 dBm at code 31 (1.13 V). Cause: the map scaled the gate swing with
+  vdd_pa alone (0.95 of typical at ss_cold), but the driver bench gives 0.444 V at ss_cold
+  against 0.558 V at tt, 0.80 of typical, because the lvt stages slow down at 0.95 V and −20 °C.
+  Its driver term was also k·Cgg·VDD²·f0 with k = 1.5, 0.15 mW against the 0.59 mW that the
+  transistor driver draws at tt. Fix: ``make designmap`` runs ``benches/driver.sp`` at the map's
+  corner and at every stress corner and takes both the driver power (per µm of M1) and the gate
+  swing's ratio from those runs. The map also holds a reach rule: at every corner the bias must
+  still give +0.75 dB at or below 1.10 V, the gate bias near code 28 at ss_cold. It now chooses
+  W 44 µm, VGB 0.85 V, 2.53 nH and predicts 25.2 % at tt, 21.6 % at ff_hot.
+- **The range did not reach ss_cold with margin (three attempts).**
+
+  1. M1 at 42 µm with the old foot (8 fingers): ss_cold lands near code 20, but ff_cold needs
+     only code 6, below the window.
+  2. M1 at 42 µm with a 48-finger foot, about 60 mV lower: ff_cold 9.5, ss_cold 24.5,
+     ss_hot_low 28.7, but the first trial (code 16) at ff_cold gives 1.93 V of VDS and ff_cold's
+     margin is 0.1 codes.
+  3. M1 at 40 µm (8 fingers of 5 µm, the foot's finger), the 48-finger foot and R_B 10.6 kΩ
+     (21 mV a step): landings tt 17.6, ss_cold 25.0, ff_hot 18.8, ff_cold 10.8, and 25.6 at the
+     ss_rc_low crossing. VDS at code 16, ff_cold, is 1.89 V. This is the built stage. The whole
+     bench gives code 25 at ss_cold (code margin 1.94) and code 11 at ff_cold (1.33), with VDS at
+     most 1.84 V from enable.
+
+  The ss_hot_low crossing (ss, 0.95 V, 85 °C) is still short: 0 dBm lies near code 30 (−0.13 dBm
+  at 28, +0.20 dBm at 31). Cause: at 85 °C the foot loses about as much threshold as M1, but
+  M1's mobility falls too, and at 0.95 V the drain is close to its knee. The map, given the
+  ss_hot_low corner with the reach rule, finds no point that also keeps the stress and harmonic
+  rules. A wider M1 (the map's 50 µm point) would cost ff_hot about two points of efficiency,
+  below the 22 % that extraction needs, so the crossing stays listed.
+- **The map's network is not the built one.** The map's harmonic model keeps H2 at −22 dBc at
+  MIM low only with 2.53 nH, which costs eight points of network efficiency against 3.75 nH.
+  The pa bench with 3.75 nH and the 40 µm stage gives H2 at most −22.1 dBc and H3 −22.6 dBc
+  near ff_hot's landing, so the 3.75 nH network is kept.
+- **R_B, R_F, R_ref and Cs could not be drawn at their schematic sizes.** Magic's res_high_po
+  generator draws only 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and the MIM generator stops at 30 µm
+  a side. Fix: all three resistors at 1.41 µm (equal widths, so the step's resistor corner still
+  cancels), lengths re-solved from the kit's head and body resistance, and Cs as two units of
+  22.86 µm. The dac bench after the change gives a step of 20.3 mV at tt over codes 8 to 30,
+  and bias_mc 0.28 and 0.64 codes (σ) at codes 10 and 27.

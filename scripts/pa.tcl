@@ -6,9 +6,25 @@ proc fail {message} {
     exit 1
 }
 
-lassign $argv corner temp
-if {$corner eq "" || $temp eq ""} {
-    fail "usage: tclsh scripts/pa.tcl CORNER TEMP"
+set usage "usage: tclsh scripts/pa.tcl CORNER TEMP ?--layout? ?--config FILE?"
+set layout 0
+set config signoff/adamant_wren.toml
+set positional {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        --layout {set layout 1}
+        --config {
+            incr index
+            if {$index >= [llength $argv]} {fail $usage}
+            set config [lindex $argv $index]
+        }
+        default {lappend positional $word}
+    }
+}
+lassign $positional corner temp
+if {$corner eq "" || $temp eq "" || [llength $positional] != 2} {
+    fail $usage
 }
 if {![string is double -strict $temp]} {
     fail "TEMP must be a number, got '$temp'"
@@ -50,37 +66,69 @@ if {$signoff_corner eq "tt"} {
 }
 
 # WHOLE BENCH
-set command [list signoff sim signoff/adamant_wren.toml whole --corner $signoff_corner --at temp=$temp]
-puts "running: $command"
-if {[catch {exec {*}$command 2>@1} output]} {
+# With --layout the bench runs twice: as the configuration gives pa_core (its extraction once
+# the configuration names its layout) and with --schematic.
+proc run_whole {config corner temp out schematic} {
+    set command [list signoff sim $config whole --corner $corner --at temp=$temp --out $out]
+    if {$schematic} {lappend command --schematic}
+    puts "running: $command"
+    if {[catch {exec {*}$command 2>@1} output]} {
+        puts $output
+        fail "whole bench failed"
+    }
     puts $output
-    fail "whole bench failed"
-}
-puts $output
 
-set values build/signoff/adamant_wren.sim.whole/spec/values.csv
-if {![file exists $values]} {
-    fail "no $values"
+    set values $out/spec/values.csv
+    if {![file exists $values]} {
+        fail "no $values"
+    }
+    set handle [open $values]
+    gets $handle header
+    if {$header ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in $values: $header"
+    }
+    set measured [dict create]
+    while {[gets $handle line] >= 0} {
+        if {$line eq ""} continue
+        lassign [split $line ,] row where value unit netlist
+        dict set measured $row [list $value $unit $netlist]
+    }
+    close $handle
+
+    # The final code is printed by the deck and judged only through the code margin row.
+    if {![regexp {[ ,]code=([0-9]+)[,\s]} $output -> final_code]} {
+        fail "the whole bench printed no final code"
+    }
+    dict set measured final_code [list $final_code "" ""]
+    return $measured
 }
-set handle [open $values]
-gets $handle header
-if {$header ne "row,where,value,unit,netlist"} {
-    fail "unexpected header in $values: $header"
+
+# signoff keeps the netlist it simulated: pa_core.spice for an extraction, pa_core.schematic.spice
+# for the schematic
+proc core_netlist {out} {
+    if {[file exists $out/netlists/pa_core.spice]} {
+        return extracted
+    }
+    if {[file exists $out/netlists/pa_core.schematic.spice]} {
+        return schematic
+    }
+    fail "no pa_core netlist in $out/netlists"
 }
-set measured [dict create]
-while {[gets $handle line] >= 0} {
-    if {$line eq ""} continue
-    lassign [split $line ,] row where value unit netlist
-    dict set measured $row [list $value $unit $netlist]
+
+if {$layout} {
+    set extracted [run_whole $config $signoff_corner $temp build/layout/whole_extracted 0]
+    if {[core_netlist build/layout/whole_extracted] ne "extracted"} {
+        fail "$config gives pa_core no layout, so the whole bench ran on its schematic"
+    }
+    set schematic [run_whole $config $signoff_corner $temp build/layout/whole_schematic 1]
+    set columns [list extracted $extracted schematic $schematic]
+} else {
+    set out build/signoff/adamant_wren.sim.whole
+    set measured [run_whole $config $signoff_corner $temp $out 0]
+    set columns [list [core_netlist $out] $measured]
 }
-close $handle
 
 # REPORT
-# The final code is printed by the deck and judged only through the code margin row.
-if {![regexp {[ ,]code=([0-9]+)[,\s]} $output -> final_code]} {
-    fail "the whole bench printed no final code"
-}
-dict set measured final_code [list $final_code "" schematic]
 set rows {
     final_code   "final code"             code       ""
     code_margin  "code margin"            ""         codes
@@ -95,17 +143,23 @@ set rows {
     supply_power "total supply power"     ""         mW
 }
 puts ""
-puts [format "%-22s %14s %14s  %s" "figure at $signoff_corner, ${temp} C" "schematic" "design map" unit]
+set line [format "%-22s" "figure at $signoff_corner, ${temp} C"]
+foreach {name measured} $columns {
+    append line [format " %14s" $name]
+}
+puts "$line [format %14s {design map}]  unit"
 foreach {row label key unit} $rows {
-    if {[dict exists $measured $row]} {
-        set value [lindex [dict get $measured $row] 0]
-    } else {
-        set value "not run"
+    set line [format "%-22s" $label]
+    foreach {name measured} $columns {
+        set value [expr {[dict exists $measured $row] ? [lindex [dict get $measured $row] 0] : "not run"}]
+        append line [format " %14s" $value]
     }
     set prediction [expr {$key ne "" && [dict exists $predicted $key] ? [format %.2f [dict get $predicted $key]] : "-"}]
-    puts [format "%-22s %14s %14s  %s" $label $value $prediction $unit]
+    puts "$line [format %14s $prediction]  $unit"
 }
 puts ""
-puts "Figures in the schematic column come from the schematic (transistor-level, no layout) in ngspice;"
-puts "the design map column is the tt map's prediction for the built sizes at this corner's calibrated bias"
-puts "(sine gate drive, driver power estimated as 1.5 Cgg VDD^2 f0)."
+puts "The extracted column simulates pa_core as Magic extracted it from build/layout/pa_core.gds"
+puts "(devices and wiring capacitance); every other block, and any column named schematic, is"
+puts "transistor-level schematic in ngspice. The design map column is the tt map's prediction for"
+puts "the built sizes at this corner's calibrated bias (sine gate drive, driver power estimated as"
+puts "1.5 Cgg VDD^2 f0)."

@@ -2,8 +2,8 @@
 * REFERENCE
 * unit current (vref - VGS)/R_ref, so the code step does not follow vdd18
 XMREF pg vref sref vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=7.58 ps=15.16
-* two units of 2 uA; res_high_po like R_B so the step ratio cancels the resistor corner
-XRREF sref ren vss sky130_fd_pr__res_high_po w=1.0 l=440
+* two units of 2 uA; res_high_po at R_B's width so the step ratio cancels the resistor corner
+XRREF sref ren vss sky130_fd_pr__res_high_po w=1.41 l=621.05
 XMEN ren en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pulls the mirror gate to the rail while disabled
 XPOFF pg en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

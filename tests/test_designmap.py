@@ -244,3 +244,30 @@ def test_missing_simulator_fails(tmp_path):
     assert result.returncode != 0
     assert "ngspice not found" in result.stderr
     assert not (tmp_path / "point.json").exists()
+
+
+# DRIVER FROM A TRANSISTOR RUN
+def test_driver_run_sets_the_driver_power(tmp_path):
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"), "--stress-corners", "tt",
+                     "--vrf", "0.6", "--driver-run", f"tt={os.path.join(CASES, 'driver_run.log')}", "--driver-width", "40")
+    assert result.returncode == 0, result.stderr
+    chosen = json.loads((tmp_path / "point.json").read_text())["chosen"]
+    assert chosen["pdriver_mw"] == pytest.approx(0.6 * chosen["w_um"] / 40, rel=1e-6)
+    assert chosen["eta_pct"] == pytest.approx(100 / (chosen["pdc_mw"] + chosen["pdriver_mw"]), rel=1e-6)
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--driver-run", f"tt={os.path.join(CASES, 'driver_run_garbled.log')}", "--driver-width", "40"), "vga_v is not a number"),
+    (("--driver-run", f"tt={os.path.join(CASES, 'absent.log')}", "--driver-width", "40"), "driver run log missing"),
+    (("--driver-run", f"tt={os.path.join(CASES, 'driver_run.log')}",), "needs a positive --driver-width"),
+    (("--driver-run", f"tt={os.path.join(CASES, 'driver_run.log')}", "--driver-width", "40", "--stress-corners", "tt,ss_cold",
+      "--table", f"ss_cold={case('linear')}", "--caps", f"ss_cold={case('caps')}"), "no --driver-run for ss_cold"),
+])
+def test_bad_driver_run_fails(tmp_path, options, message):
+    base = ["--table", case("linear"), "--caps", case("caps"), "--vrf", "0.6"]
+    if "--stress-corners" not in options:
+        base += ["--stress-corners", "tt"]
+    result = run_map(tmp_path, *base, *options)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "point.json").exists()

@@ -11,15 +11,25 @@ import whole_measure as wm  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def write_window(path, amplitude=0.31623, h2=0.0, h3=0.0, ipa=-4e-3, i18=-1e-4, periods=122, points=64):
+def write_window(path, amplitude=0.31623, h2=0.0, h3=0.0, ipa=-4e-3, i18=-1e-4, periods=122, points=64,
+                 rf_in=None):
+    """A window file; rf_in = (conductance, capacitance) adds the whole bench's carrier columns."""
     samples = periods * points
     time = 20e-9 + np.arange(samples) / (wm.F0 * points)
     phase = 2 * math.pi * wm.F0 * (time - time[0])
     vout = amplitude * (np.sin(phase) + h2 * np.sin(2 * phase + 0.3) + h3 * np.cos(3 * phase))
+    columns = [time, vout, np.full(samples, 1.0), np.full(samples, ipa), np.full(samples, 1.8), np.full(samples, i18)]
+    names = wm.COLUMNS
+    if rf_in is not None:
+        conductance, capacitance = rf_in
+        # 0.5 V on a 0.5 V mean into G parallel C; the source's current is the pin's, negated
+        vin = 0.5 + 0.5 * np.sin(phase)
+        pin = 0.5 * conductance * np.sin(phase) + 0.5 * capacitance * 2 * math.pi * wm.F0 * np.cos(phase)
+        columns += [vin, -pin]
+        names = wm.WHOLE_COLUMNS
     with open(path, "w") as handle:
-        handle.write(" ".join(wm.COLUMNS) + "\n")
-        for row in zip(time, vout, np.full(samples, 1.0), np.full(samples, ipa),
-                       np.full(samples, 1.8), np.full(samples, i18)):
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
     return str(path)
 
@@ -109,32 +119,32 @@ def test_main_fails_on_empty_folder(tmp_path, capsys):
 
 # CODE WINDOW
 
-def test_code_margin_known_answer():
-    # 0.45 dB over 0.3 dB is 1.5 codes of threshold; bias 3 * (0.1141 + 0.0206 * 19) = 1.5165 codes
-    assert wm.code_margin(19, 0.3) == pytest.approx(11 - math.hypot(1.5, 1.5165), abs=1e-4)
+def test_code_room_known_answer():
+    # code 19: 11 codes to the top edge, bias 3 sigma 3 x (0.1141 + 0.0206 x 19) = 1.5165 codes
+    assert wm.code_room(19, 0.3) == pytest.approx((11 - 1.5165) * 0.3, abs=1e-4)
 
 
-def test_code_margin_takes_the_nearer_edge():
-    low = wm.code_margin(10, 0.3)
-    high = wm.code_margin(28, 0.3)
-    assert low == pytest.approx(2 - math.hypot(1.5, 3 * (0.1141 + 0.0206 * 10)), abs=1e-4)
-    assert high == pytest.approx(2 - math.hypot(1.5, 3 * (0.1141 + 0.0206 * 28)), abs=1e-4)
-    assert high < low
+def test_code_room_takes_the_nearer_edge():
+    low = wm.code_room(10, 0.3)
+    high = wm.code_room(28, 0.3)
+    assert low == pytest.approx((2 - 3 * (0.1141 + 0.206)) * 0.3, abs=1e-4)
+    assert high == pytest.approx((2 - 3 * (0.1141 + 0.0206 * 28)) * 0.3, abs=1e-4)
+    assert low > high
 
 
-def test_code_margin_small_step_costs_codes():
-    assert wm.code_margin(27, 0.15) < 0 < wm.code_margin(27, 0.3)
+def test_code_room_grows_with_the_step():
+    assert wm.code_room(27, 0.3) == pytest.approx(2 * wm.code_room(27, 0.15))
 
 
-@pytest.mark.parametrize("step", [0.0, -0.2, float("nan"), None])
-def test_code_margin_rejects_a_missing_step(step):
-    with pytest.raises(wm.MeasureError, match="not a step"):
-        wm.code_margin(17, step)
+@pytest.mark.parametrize("step", [None, 0.0, -0.2, float("nan")])
+def test_code_room_rejects_a_missing_step(step):
+    with pytest.raises(wm.MeasureError):
+        wm.code_room(17, step)
 
 
-def test_code_margin_rejects_a_code_outside_five_bits():
-    with pytest.raises(wm.MeasureError, match="5-bit"):
-        wm.code_margin(32, 0.3)
+def test_code_room_rejects_a_code_outside_five_bits():
+    with pytest.raises(wm.MeasureError):
+        wm.code_room(32, 0.3)
 
 
 def test_read_code_from_run_log():
@@ -157,3 +167,40 @@ def test_read_code_garbled_log(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(wm.MeasureError, match=message):
         wm.read_code(str(path))
+
+
+# RF_IN DRIVE
+
+def test_rf_in_drive_known_answer(tmp_path):
+    # 1 mS with 0.5 V peak takes 0.125 mW; the 100 fF carries only reactive current
+    path = write_window(tmp_path / "w.dat", rf_in=(1e-3, 100e-15))
+    window = wm.read_window(path, wm.WHOLE_COLUMNS)
+    assert wm.rf_in_drive_mw(window["vrf_in"], window["irf_in"]) == pytest.approx(0.125, abs=0.001)
+
+
+def test_rf_in_drive_rejects_a_swapped_sign(tmp_path):
+    path = write_window(tmp_path / "w.dat", rf_in=(1e-3, 100e-15))
+    window = wm.read_window(path, wm.WHOLE_COLUMNS)
+    with pytest.raises(wm.MeasureError, match="passive"):
+        wm.rf_in_drive_mw(window["vrf_in"], -window["irf_in"])
+
+
+def whole_folder(folder, rf_in=(1e-3, 100e-15)):
+    write_window(folder / "window_cal.dat", rf_in=rf_in)
+    write_window(folder / "window_forced.dat", amplitude=0.3273, rf_in=rf_in)
+    (folder / "run.log").write_text("code = 17\nclipped = 0\n")
+
+
+def test_main_prints_rf_in_drive(tmp_path, capsys):
+    whole_folder(tmp_path)
+    assert wm.main(["whole_measure", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "rf_in_drive_mw = 0.1250" in lines
+    assert "ptotal_mw = 4.1800" in lines
+
+
+def test_main_fails_without_rf_in_columns(tmp_path, capsys):
+    whole_folder(tmp_path)
+    write_window(tmp_path / "window_cal.dat")
+    assert wm.main(["whole_measure", str(tmp_path)]) == 1
+    assert "expected columns" in capsys.readouterr().err

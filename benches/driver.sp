@@ -1,0 +1,39 @@
+* driver chain power from its own rail, and the gate swing it gives M1
+.param code=16
+.include $ROOT/benches/fixed_code.inc
+
+* CARRIER
+Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p 164.08p 408.163p)
+Rrf rf_s rf_in 100
+
+* AMPLIFIER
+* The driver and the core's last stage run from Vdrv, so its current is the driver's alone.
+Vdrv vdd_drv 0 {vdd}
+Xdrv rf_in en drv vdd_drv 0 pa_driver
+Xdac c4 c3 c2 c1 c0 en vref ibias vdd18 0 bias_dac
+Xcore drv ibias drain rf_out vdd_drv 0 pa_core
+Xind vdd_pa drain inductor_q10
+Cdrv drv 0 15f
+Cib ibias 0 10f
+Cout rf_out 0 25f
+Rload rf_out 0 50
+Cdet rf_out 0 0.1p
+
+.control
+set num_threads=1
+save v(xcore.gate) i(vdrv) i(vpa) vdd_drv vdd_pa
+tran 6.37755p 50n 0 5p
+let power_drv = -v(vdd_drv) * i(vdrv)
+let power_drain = -v(vdd_pa) * i(vpa)
+meas tran p_drv avg power_drv from=30n to=49.796n
+meas tran p_drain avg power_drain from=30n to=49.796n
+meas tran gate_max max v(xcore.gate) from=30n to=49.796n
+meas tran gate_min min v(xcore.gate) from=30n to=49.796n
+let p_driver_mw = p_drv * 1e3
+let p_drain_mw = p_drain * 1e3
+let vga_v = (gate_max - gate_min) / 2
+echo "p_driver_mw = $&p_driver_mw"
+echo "p_drain_mw = $&p_drain_mw"
+echo "vga_v = $&vga_v"
+.endc
+.end
