@@ -22,13 +22,14 @@ Cdet rf_out 0 0.1p
 .control
 set num_threads=1
 save v(xcore.gate) i(vdrv) i(vpa) vdd_drv vdd_pa
-tran 6.37755p 50n 0 5p
+* the carrier input settles with its bias loop in about 150 ns
+tran 6.37755p 200n 0 5p
 let power_drv = -v(vdd_drv) * i(vdrv)
 let power_drain = -v(vdd_pa) * i(vpa)
-meas tran p_drv avg power_drv from=30n to=49.796n
-meas tran p_drain avg power_drain from=30n to=49.796n
-meas tran gate_max max v(xcore.gate) from=30n to=49.796n
-meas tran gate_min min v(xcore.gate) from=30n to=49.796n
+meas tran p_drv avg power_drv from=180n to=199.796n
+meas tran p_drain avg power_drain from=180n to=199.796n
+meas tran gate_max max v(xcore.gate) from=180n to=199.796n
+meas tran gate_min min v(xcore.gate) from=180n to=199.796n
 let p_driver_mw = p_drv * 1e3
 let p_drain_mw = p_drain * 1e3
 let vga_v = (gate_max - gate_min) / 2

@@ -129,8 +129,11 @@ about 0.1 dB, read between the bench's codes.
   transistor driver draws at tt. Fix: ``make designmap`` runs ``benches/driver.sp`` at the map's
   corner and at every stress corner and takes both the driver power (per µm of M1) and the gate
   swing's ratio from those runs. The map also holds a reach rule: at every corner the bias must
-  still give +0.75 dB at or below 1.10 V, the gate bias near code 28 at ss_cold. It now chooses
-  W 44 µm, VGB 0.85 V, 2.53 nH and predicts 25.2 % at tt, 21.6 % at ff_hot.
+  still give +0.75 dB at or below 1.10 V, the gate bias near code 28 at ss_cold. With the
+  AC-coupled driver it chooses W 52 µm, VGB 0.85 V, VGA 0.40 V and 3.02 nH, and predicts 25.0 % at
+  tt and 21.6 % at ff_hot (``make designmap``). The driver bench runs 200 ns, because the
+  driver's input bias needs about 150 ns to settle, and a 50 ns run read the gate swing at ss_cold
+  as 0.37 V.
 - **The range did not reach ss_cold with margin (three attempts).**
 
   1. M1 at 42 µm with the old foot (8 fingers): ss_cold lands near code 20, but ff_cold needs
@@ -150,10 +153,12 @@ about 0.1 dB, read between the bench's codes.
   ss_hot_low corner with the reach rule, finds no point that also keeps the stress and harmonic
   rules. A wider M1 (the map's 50 µm point) would cost ff_hot about two points of efficiency,
   below the 22 % that extraction needs, so the crossing stays listed.
-- **The map's network is not the built one.** The map's harmonic model keeps H2 at −22 dBc at
-  MIM low only with 2.53 nH, which costs eight points of network efficiency against 3.75 nH.
-  The pa bench with 3.75 nH and the 40 µm stage gives H2 at most −22.1 dBc and H3 −22.6 dBc
-  near ff_hot's landing, so the 3.75 nH network is kept.
+- **The map's point is not the built one.** The map keeps H2 at −22 dBc at MIM low only with
+  3.02 nH, whose network efficiency is 71 % against 75 % with 3.75 nH. The pa bench with
+  3.75 nH and the 40 µm stage gives H2 at most −22.1 dBc and H3 −22.6 dBc near ff_hot's landing,
+  so the 3.75 nH network is kept. The map's 52 µm would put ff_cold's landing below code 8 with
+  the present foot (attempt 1 above already reached code 6 at 42 µm), so the bench-tuned 40 µm is
+  kept too.
 - **R_B, R_F, R_ref and Cs could not be drawn at their schematic sizes.** Magic's res_high_po
   generator draws only 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and the MIM generator stops at 30 µm
   a side. Fix: all three resistors at 1.41 µm (equal widths, so the step's resistor corner still

@@ -1,5 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl
 # Every size is read from the schematic's instance lines, so the drawing follows spice/pa_core.spice.
 
 set root [pwd]
