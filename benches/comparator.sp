@@ -1,9 +1,8 @@
 StrongARM comparator: offset, decision time, power and kickback
 
 .include $ROOT/spice/strongarm.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vcm=0.4
+.param vcm=1.25
 .param dv=0
 .param swing=0
 
@@ -12,15 +11,14 @@ Vdd18 vdd18 0 {vdd18}
 Vlogic vlogic 0 {vdd18}
 
 * INPUTS
-* Each input sees nearly the detector's output filter (10 kohm here against its 12 kohm, and
-* 0.3 pF). With swing at 1 the differential input changes sign at 100 ns, so that a rising and a
-* falling output are both timed.
+* Each input sees the detector's output filter (20 kohm and 0.1 pF). With swing at 1 the
+* differential input changes sign at 100 ns, so that a rising and a falling output are both timed.
 Vinp inp_src 0 pulse({vcm+dv/2} {vcm+dv/2-swing*dv} 100n 1n 1n 99n 200n)
 Vinn inn_src 0 pulse({vcm-dv/2} {vcm-dv/2+swing*dv} 100n 1n 1n 99n 200n)
-Rinp inp_src inp 10k
-Rinn inn_src inn 10k
-Cinp inp 0 0.3p
-Cinn inn 0 0.3p
+Rinp inp_src inp 20k
+Rinn inn_src inn 20k
+Cinp inp 0 0.1p
+Cinn inn 0 0.1p
 
 * CLOCK
 * The system clock falls at 50 ns and every 100 ns after, and the comparator decides there.
@@ -45,12 +43,13 @@ let count = 0
 let failed = 0
 
 * OFFSET
-* Ten halvings of +-15 mV, at the lowest input level (ss_cold) and at a high one (ff_hot).
+* Ten halvings of +-15 mV, at the lowest input level (ff_cold) and at the highest (ff_hot). The
+* output is high when inp lies below inn, so a high decision puts the trip above dv.
 foreach level 1 2
   if $level = 1
-    alterparam vcm = 0.4
+    alterparam vcm = 0.85
   else
-    alterparam vcm = 0.55
+    alterparam vcm = 1.5
   end
   let lower = -15m
   let upper = 15m
@@ -71,9 +70,9 @@ foreach level 1 2
       let failed = 1
     end
     if decision > v(vdd18)[0] / 2
-      let upper = middle
-    else
       let lower = middle
+    else
+      let upper = middle
     end
     let count = count + 1
   end
@@ -94,8 +93,8 @@ foreach level 1 2
 end
 
 * DECISION TIME AND POWER
-alterparam vcm = 0.4
-alterparam dv = 1m
+alterparam vcm = 0.85
+alterparam dv = -1m
 alterparam swing = 1
 destroy all
 reset

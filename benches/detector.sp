@@ -1,8 +1,7 @@
-Peak detector and comparator: trip point, second harmonic, settling, kickback and power
+Power detector and comparator: trip point with harmonics, settling, kickback and power
 
 .include $ROOT/spice/peak_detector.spice
 .include $ROOT/spice/strongarm.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/detector_stimulus.inc
 
 .control
@@ -16,23 +15,32 @@ let count = 0
 let failed = 0
 let trip = target
 let decision = 0
+let phase = 0
+let slope_up = 0
+let slope_down = 0
 
 * TRIP POINT
-* Case 0 is a pure sine and cases 1 to 4 add a -22 dBc second harmonic at 0, 90, 180 and 270
-* degrees, where 270 puts its crest on the crest of the fundamental.
-foreach case 0 1 2 3 4
-  if $case = 0
-    alterparam h2_dbc = -300
-  else
+* Case 0 is a pure sine. Cases 1 to 4 add a -22 dBc second harmonic and cases 5 to 8 a -22 dBc
+* third harmonic, each at 0, 90, 180 and 270 degrees. The crest of the harmonic lies on the crest
+* of the fundamental at 270 degrees for the second and at 180 degrees for the third.
+let case = 0
+foreach name trip_error_db trip_error_h2_0_db trip_error_h2_90_db trip_error_h2_180_db trip_error_h2_270_db trip_error_h3_0_db trip_error_h3_90_db trip_error_h3_180_db trip_error_h3_270_db
+  alterparam h2_dbc = -300
+  alterparam h3_dbc = -300
+  let phase = 90 * ((case - 1) % 4)
+  if case > 0 and case < 5
     alterparam h2_dbc = -22
-    let phase = 90 * ($case - 1)
     alterparam h2_phase = $&phase
   end
-  let lower = -1.5
-  let upper = 1.5
+  if case > 4
+    alterparam h3_dbc = -22
+    alterparam h3_phase = $&phase
+  end
+  let lower = -1
+  let upper = 1
   let failed = 0
   let count = 0
-  while count < 10
+  while count < 9
     let middle = (lower + upper) / 2
     let amplitude = target * 10^(middle / 20)
     alterparam amp = $&amplitude
@@ -56,36 +64,27 @@ foreach case 0 1 2 3 4
   end
   let error_db = (lower + upper) / 2
   if failed > 0
-    echo "trip search failed in case $case: a decision could not be read"
+    echo "trip search failed for $name: a decision could not be read"
   else
-    if abs(error_db) > 1.49
-      echo "trip search failed in case $case: the trip lies outside +-1.5 dB"
+    if abs(error_db) > 0.99
+      echo "trip search failed for $name: the trip lies outside +-1 dB"
     else
-      if $case = 0
+      if case = 0
         let trip = target * 10^(error_db / 20)
         echo "trip_amp_v = $&trip"
-        echo "trip_error_db = $&error_db"
       end
-      if $case = 1
-        echo "trip_error_h2_0_db = $&error_db"
-      end
-      if $case = 2
-        echo "trip_error_h2_90_db = $&error_db"
-      end
-      if $case = 3
-        echo "trip_error_h2_180_db = $&error_db"
-      end
-      if $case = 4
-        echo "trip_error_h2_270_db = $&error_db"
-      end
+      echo "$name = $&error_db"
     end
   end
+  let case = case + 1
 end
 alterparam h2_dbc = -300
+alterparam h3_dbc = -300
 
 * SETTLING
-* The amplitude steps at 200 ns, a clock rising edge, and ends at the trip amplitude. The detector
-* output 45 ns later is compared with its value four clock periods on, at the same clock phase.
+* The amplitude steps at 200 ns, a clock rising edge, and ends at the trip amplitude. The difference
+* det - rep, which the comparator sees, 45 ns later is compared with its value four clock periods
+* on, at the same clock phase. The 2 dB steps also give the slope, which converts it into decibels.
 foreach size 2 6
   foreach direction 1 -1
     let step_size = $size * $direction
@@ -94,17 +93,23 @@ foreach size 2 6
     alterparam step_db = $&step_size
     reset
     tran 10p 650n 0 10p
+    let difference = v(det) - v(rep)
+    let start = 195n - period
+    let stop = 195n
+    meas tran before avg difference from=$&start to=$&stop
     let start = 245n
     let stop = start + period
-    meas tran settling avg v(det) from=$&start to=$&stop
+    meas tran settling avg difference from=$&start to=$&stop
     let start = 645n
     let stop = start + period
-    meas tran settled avg v(det) from=$&start to=$&stop
+    meas tran settled avg difference from=$&start to=$&stop
     let error_mv = 1000 * (settling - settled)
     if $size = 2
       if $direction = 1
+        let slope_up = 1000 * (settled - before) / 2
         echo "settle_up_2db_mv = $&error_mv"
       else
+        let slope_down = 1000 * (before - settled) / 2
         echo "settle_down_2db_mv = $&error_mv"
       end
     else
@@ -117,6 +122,8 @@ foreach size 2 6
   end
 end
 alterparam step_db = 0
+let slope_mv_per_db = (slope_up + slope_down) / 2
+echo "slope_mv_per_db = $&slope_mv_per_db"
 
 * KICKBACK, POWER AND INPUT CAPACITANCE
 alterparam amp = $&trip
@@ -129,8 +136,8 @@ meas tran before avg v(det) from=$&start to=$&stop
 meas tran difference_before avg difference from=$&start to=$&stop
 meas tran kick_top max v(det) from=550n to=600n
 meas tran kick_bottom min v(det) from=550n to=600n
-meas tran hold_top max v(xdetector.hold_det) from=550n to=600n
-meas tran hold_before avg v(xdetector.hold_det) from=$&start to=$&stop
+meas tran drain_top max v(xdetector.drain_det) from=550n to=600n
+meas tran drain_before avg v(xdetector.drain_det) from=$&start to=$&stop
 let start = 595n
 let stop = start + period
 meas tran difference_reset avg difference from=$&start to=$&stop
@@ -143,11 +150,13 @@ meas tran current_ref avg i(Vref) from=500n to=700n
 let omega = 2 * pi * 2.45e9
 let in_phase = v(rf_out) * sin(omega * time)
 let quadrature = i(Vsense) * cos(omega * time)
+let loss = i(Vsense) * sin(omega * time)
 meas tran voltage_sin avg in_phase from=500n to=700n
 meas tran current_cos avg quadrature from=500n to=700n
+meas tran current_sin avg loss from=500n to=700n
 let kick_up_mv = 1000 * (kick_top - before)
 let kick_down_mv = 1000 * (kick_bottom - before)
-let kick_hold_mv = 1000 * (hold_top - hold_before)
+let kick_drain_mv = 1000 * (drain_top - drain_before)
 let kick_at_reset_mv = 1000 * (difference_reset - difference_before)
 let kick_at_next_mv = 1000 * (difference_next - difference_before)
 let supply = v(vdd18_det)[0]
@@ -155,15 +164,17 @@ let power_det_uw = -1e6 * current_det * supply
 let power_cmp_uw = -1e6 * current_cmp * supply
 let vref_current_ua = -1e6 * current_ref
 let cin_eff_ff = 1e15 * current_cos / (omega * voltage_sin)
+let rin_eff_kohm = 1e-3 * voltage_sin / current_sin
 echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
-echo "kick_hold_mv = $&kick_hold_mv"
+echo "kick_drain_mv = $&kick_drain_mv"
 echo "kick_at_reset_mv = $&kick_at_reset_mv"
 echo "kick_at_next_mv = $&kick_at_next_mv"
 echo "power_det_uw = $&power_det_uw"
 echo "power_cmp_uw = $&power_cmp_uw"
 echo "vref_current_ua = $&vref_current_ua"
 echo "cin_eff_ff = $&cin_eff_ff"
+echo "rin_eff_kohm = $&rin_eff_kohm"
 
 * POWER-DOWN AND START-UP
 * en is low until 300 ns. The difference 245 ns after en rises is compared with its settled value.

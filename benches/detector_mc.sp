@@ -1,8 +1,7 @@
-Peak detector and comparator trip point, one mismatch sample
+Power detector and comparator trip point, one mismatch sample
 
 .include $ROOT/spice/peak_detector.spice
 .include $ROOT/spice/strongarm.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/detector_stimulus.inc
 
 .control

@@ -4,9 +4,12 @@
 .param amp = {target_amp}
 .param h2_dbc = -300
 .param h2_phase = 0
+.param h3_dbc = -300
+.param h3_phase = 0
 .param step_db = 0
 .param t_step = 200n
 .param en_off = 0
+.param radian = {3.14159265 / 180}
 
 * SUPPLIES
 Vdet vdd18_det 0 {vdd18}
@@ -20,11 +23,19 @@ Cvref_wire vref 0 20f
 
 * RF SOURCE
 * The 25 ohm source is the 50 ohm load in parallel with the output network. A step in amplitude
-* is a second sine that starts at t_step, which must be a whole number of carrier periods (20 ns is 49).
+* is a second set of sines that starts at t_step, which must be a whole number of carrier periods
+* (200 ns is 490). Each harmonic carries the offset that makes it start from zero, so that the
+* operating point sees no step, and the coupling capacitor blocks the offset.
 Vfund rf_a 0 sin(0 {amp} 2.45g)
 Vfund_step rf_b rf_a sin(0 {amp * (pow(10, step_db / 20) - 1)} 2.45g {t_step})
-Vharm rf_c rf_b sin(0 {amp * pow(10, h2_dbc / 20)} 4.9g 0 0 {h2_phase})
-Vharm_step rf_src rf_c sin(0 {amp * pow(10, h2_dbc / 20) * (pow(10, step_db / 20) - 1)} 4.9g {t_step} 0 {h2_phase})
+Vh2 rf_c rf_b sin({-amp * pow(10, h2_dbc / 20) * sin(h2_phase * radian)}
++ {amp * pow(10, h2_dbc / 20)} 4.9g 0 0 {h2_phase})
+Vh2_step rf_d rf_c sin({-amp * pow(10, h2_dbc / 20) * (pow(10, step_db / 20) - 1) * sin(h2_phase * radian)}
++ {amp * pow(10, h2_dbc / 20) * (pow(10, step_db / 20) - 1)} 4.9g {t_step} 0 {h2_phase})
+Vh3 rf_e rf_d sin({-amp * pow(10, h3_dbc / 20) * sin(h3_phase * radian)}
++ {amp * pow(10, h3_dbc / 20)} 7.35g 0 0 {h3_phase})
+Vh3_step rf_src rf_e sin({-amp * pow(10, h3_dbc / 20) * (pow(10, step_db / 20) - 1) * sin(h3_phase * radian)}
++ {amp * pow(10, h3_dbc / 20) * (pow(10, step_db / 20) - 1)} 7.35g {t_step} 0 {h3_phase})
 Rrf rf_src rf_out 25
 Crf_wire rf_out 0 20f
 Vsense rf_out rf_pin 0

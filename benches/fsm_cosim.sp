@@ -1,5 +1,4 @@
 fsm_cosim: SAR FSM in Icarus through d_cosim, with a stand-in comparator
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam half18 = {vdd18/2}
 

@@ -28,16 +28,17 @@ while k < length(codes)
   let code_now = codes[k]
   alterparam code = $&code_now
   reset
-  tran 6.37755p 90n 0 5p
-  meas tran vds_peak_v max v(drain) from=20n to=90n
+* the driver's input bias settles in about 150 ns, so the window starts there
+  tran 6.37755p 200n 0 5p
+  meas tran vds_peak_v max v(drain) from=20n to=200n
   let vdg = v(drain) - v(xcore.gate)
-  meas tran vgd_peak_v max vdg from=20n to=90n
-  meas tran vgb_v avg v(xcore.gate) from=40n to=89.796n
+  meas tran vgd_peak_v max vdg from=20n to=200n
+  meas tran vgb_v avg v(xcore.gate) from=150n to=199.796n
   echo "vds_peak_v_c$&code_now = $&vds_peak_v"
   echo "vgd_peak_v_c$&code_now = $&vgd_peak_v"
   echo "vgb_v_c$&code_now = $&vgb_v"
   linearize v(rf_out) v(vdd_pa) i(vpa) v(vdd18) i(v18)
-  let i1 = floor(40n/6.37755p)
+  let i1 = floor(150n/6.37755p)
   let i2 = i1 + 122*64 - 1
   let tw = time[$&i1,$&i2]
   let vout = v(rf_out)[$&i1,$&i2]

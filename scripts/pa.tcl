@@ -100,6 +100,10 @@ proc run_whole {config corner temp out schematic} {
         fail "the whole bench printed no final code"
     }
     dict set measured final_code [list $final_code "" ""]
+    if {![regexp {[ ,]rf_in_drive_mw=([-0-9.eE+]+)[,\s]} $output -> drive]} {
+        fail "the whole bench printed no rf_in drive"
+    }
+    dict set measured rf_in_drive [list $drive mW ""]
     return $measured
 }
 
@@ -131,7 +135,8 @@ if {$layout} {
 # REPORT
 set rows {
     final_code   "final code"             code       ""
-    code_margin  "code margin"            ""         codes
+    code_room    "code room"              ""         dB
+    rf_in_drive  "rf_in drive"            ""         mW
     pout_cal     "output power"           pout_dbm   dBm
     pout_quantised "worst landing"        ""         dB
     efficiency   "efficiency"             eta_pct    %
@@ -161,5 +166,5 @@ puts ""
 puts "The extracted column simulates pa_core as Magic extracted it from build/layout/pa_core.gds"
 puts "(devices and wiring capacitance); every other block, and any column named schematic, is"
 puts "transistor-level schematic in ngspice. The design map column is the tt map's prediction for"
-puts "the built sizes at this corner's calibrated bias (sine gate drive, driver power estimated as"
-puts "1.5 Cgg VDD^2 f0)."
+puts "its own chosen point at this corner's calibrated bias (sine gate drive, driver power and gate"
+puts "swing from the driver bench at each corner), which is not exactly the built stage."

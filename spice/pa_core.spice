@@ -1,12 +1,13 @@
 .subckt pa_core drv ibias drain rf_out vdd_pa vss
 * LAST DRIVER STAGE
-* lvt for drive from 0.95 V at ss_cold, pfet 2.5 times the nfet for equal edges
-XN1 cpl drv vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XP1 cpl drv vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* lvt for drive from 0.95 V at ss_cold, pfet 2.4 times the nfet for equal edges. Sized for
+* the extracted cpl and gate wiring (about 60 fF), which cost 0.75 dB at ss_cold with 12 and 30 um.
+XN1 cpl drv vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XP1 cpl drv vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * COUPLING
-* 0.67 pF, scaled with M1's gate so the gate swings about 0.55 V at tt
-XCC gate cpl sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35
+* 0.8 pF, scaled with M1's gate and the gate's wiring so the gate swings about 0.55 V at tt
+XCC gate cpl sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * OUTPUT DEVICE
 * 8 fingers of 5 um, above the map's 33.7 um so that ss_cold still gains power near code 26;
@@ -16,10 +17,12 @@ XM1 drain gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 p
 * PI NETWORK CAPACITORS
 * design map network for 3.75 nH and RO' near 190 ohm, drain capacitance absorbed; two units
 * because the MIM generator stops at 30 um a side
-XCS1 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.86 l=22.86
-XCS2 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.86 l=22.86
-* 1.82 pF less about 0.12 pF of detector input and output wiring
-XCP rf_out vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+* less the 96 fF that the layout adds from drain to rf_out
+XCS1 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.33 l=22.33
+XCS2 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.33 l=22.33
+* 1.82 pF less about 0.12 pF of detector input and output wiring, and the 89 fF that the
+* layout adds from rf_out to vss
+XCP rf_out vss sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
 
 * GATE BIAS
 * R_F isolates the DAC's output capacitance from the RF gate; 3 kohm leaves the DAC 0.2 V at code 31, ss_cold
