@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
-added two cases (C1 and C2). Each finding below keeps its failing case, its severity, the fix, and
+added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8. Each finding below keeps its failing case, its severity, the fix, and
 the test or run that covers it, with its status in this tree. Figures are from the schematic in
 ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
 built yet. Every open item is on ``signoff/pending``.
@@ -87,17 +87,81 @@ built yet. Every open item is on ``signoff/pending``.
      - A part that needs code 31 reads low at every trial and is clipped to code 16, about 3 dB
        low. A nominal landing at code 29 with a 0.45 dB (3σ) threshold error lands there.
      - high
-     - Each corner's nominal final code must stay inside 8 to 30 by the 3σ of threshold error
-       (0.45 dB over that corner's step) and bias mismatch (``bias_mc``, 0.32 codes σ at code 10
-       and 0.67 at code 27), added in quadrature.
-     - Row ``code_margin`` on ``whole`` at every corner: 6.9, −0.61, 7.6 and 0.18 codes at tt,
-       ss_cold, ff_hot and ff_cold. ss_cold lands at code 27 where the step is only 0.15 dB, so
-       3σ of threshold is three codes there (open).
+     - Each corner's nominal final code must stay inside 8 to 30 by 3σ of bias mismatch
+       (``bias_mc``, 0.32 codes σ at code 10 and 0.67 at code 27) and 3σ of the threshold error
+       measured by ``detector_mc``, both in dB of that corner's step.
+     - Row ``code_room`` on ``whole`` (window less bias 3σ, in dB) at every corner, and goal
+       ``code_margin_db``, the worst corner's room less 3σ of ``detector_mc``. On the schematic
+       ss_cold (code 25) and ff_cold (code 11) kept 1.94 and 1.33 codes before the re-sized
+       driver. The CI figures are in the README.
    * - C2
      - The calibrated power, efficiency and stress rows are bound on the extracted core, but no
        planned run simulates the whole bench with the extracted core.
      - high
-     - The core's configuration of kind analog runs the whole bench with the extracted
-       ``pa_core`` inside ``pa_top`` and holds ``pout_cal``, ``pout_quantised``, ``efficiency``,
-       ``vds_peak`` and ``vgd_peak`` at all four corners.
-     - Not built yet (layout of ``pa_core``).
+     - ``layout/pa_core.tcl`` draws the core, ``signoff/pa_core.toml`` checks it, and
+       ``signoff/adamant_wren.toml`` names its layout, so every bench simulates the extraction.
+     - DRC and LVS pass. On the extraction the gate swing at ss_cold falls from 0.42 to 0.31 V
+       (driver bench), because about 60 fF of wiring at cpl and the gate loads a last stage that
+       is already slow at 0.95 V and −20 °C. ss_cold then reaches only −0.05 dBm at code 31 on
+       the pa bench (open, listed with the CI figures).
+   * - D1
+     - The range ends below 0 dBm at the weak end. ss at 0.95 V and 85 °C gave −0.16 dBm at code
+       31, and ss_cold landed at code 27 where a code is only 0.15 dB (code margin −0.61).
+     - high
+     - M1 at 40 µm (8 fingers of 5 µm), a 48-finger foot about 60 mV lower, R_B 10.6 kΩ.
+       Three attempts are recorded in the design notes. The design map got a reach rule and the
+       driver's measured gate swing at each corner.
+     - ``pa`` bench on the schematic: landings near codes 17.6, 25, 18.8 and 10.8 at tt,
+       ss_cold, ff_hot and ff_cold, and 25.6 at ss_rc_low (met). ss_hot_low needs code 30 or
+       more (open, listed). Row ``code_room`` and goal ``code_margin_db`` on ``whole`` hold the
+       margin with the measured threshold σ. On the extracted core ss_cold does not reach
+       0 dBm (open, see C2).
+   * - D2
+     - Efficiency had 0.24 points of margin at ff_hot, and the map predicted 30.5 % at tt against
+       22.9 % because its driver term was 0.15 mW against 0.52 mW.
+     - high
+     - The map takes the driver's power and gate swing from ``benches/driver.sp`` at every
+       corner it checks. ``make pa`` prints the map's prediction beside the whole bench.
+     - Map 25.0 % at tt against 26.1 % on ``whole`` at tt (schematic, met within 2 points).
+       Schematic efficiency at the four corners is in the README. On the extracted core the
+       efficiency at ss_cold falls below 22 % (open, see C2).
+   * - D3
+     - The detector read the crest of rf_out, so every corner landed 0.3 to 0.5 dB low and a
+       −22 dBc harmonic moved the trip by up to ±0.6 dB with its phase.
+     - high
+     - A detector whose reading follows the fundamental, described in the design notes.
+     - ``benches/detector.sp`` with −22 dBc of H2 and of H3 at four phases each: at most
+       0.053 dB at tt, ss_cold and ff_cold (met). ``detector_mc`` σ in CI.
+   * - D4
+     - The carrier's start kicked the gate 0.4 V high at ff_cold (2.05 V of VDS).
+     - medium
+     - rf_in is AC-coupled into the first driver stage, whose input is biased by a 30 kΩ
+       feedback from drv that en opens, and held low by 150 kΩ while disabled. The duty then
+       ramps in over about 36 ns instead of stepping.
+     - ``whole_missing`` 1.77 V, ``whole_missing_high`` 1.89 V and ``whole_late`` 1.91 V at
+       ff_cold (schematic). All four corners in CI. ``late_carrier_clipped`` stays 0 (open).
+   * - D5
+     - The carrier source's power into rf_in was left out of every figure.
+     - medium
+     - ``whole`` prints ``rf_in_drive_mw``. ``benches/rf_in.sp`` measures the input capacitance
+       from the fundamental of the input current.
+     - 100 fF and 0.047 mW into the pin at tt (79 to 121 fF over the corners, schematic). The
+       ports table of the README gives them.
+   * - D6
+     - Four benches named the standard-cell library by its install path.
+     - low
+     - The benches no longer include it, because signoff supplies the kit's cells.
+     - ``comparator``, ``detector``, ``detector_mc`` and ``fsm_cosim`` (met).
+   * - D7
+     - The code margin's spreads had never run through the loop.
+     - medium
+     - ``make mismatch`` runs ``whole`` with 8 fixed-seed mismatch samples at each of ss_cold
+       and ff_cold (``benches/mismatch.toml``).
+     - Not run yet (listed in ``signoff/pending``).
+   * - D8
+     - R_B and R_F at 1.0 µm and Cs at 32.33 µm a side could not be drawn by the kit's generators.
+     - medium
+     - R_B, R_F and R_ref at 1.41 µm with lengths re-solved, and Cs as two MIM units.
+     - ``dac`` bench (step 20.3 mV at tt) and ``bias_mc`` (0.28 and 0.64 codes σ), met.
+       ``signoff/pa_core.toml`` passes DRC and LVS on the drawn core.
+
