@@ -82,14 +82,22 @@ Benches
 - **One deck cannot run two co-simulated cases.** After ``reset`` the Icarus simulation reported
   that it had already run and the second case had no logic. Fix: the late and missing carrier
   cases are two decks around one include file.
-- **A carrier that starts while en is high overstresses M1 at ff_cold.** A first version of the
-  missing-carrier case started the carrier 750 ns after en, inside the code-31 trial, and VDS
-  reached 2.05 V before done. Starting it after done, at the fallback code 16, gives the same
-  2.05 V within 2.5 ns of the carrier's start, against 1.84 V at code 16 in steady state. Cause:
-  the last driver stage rests at 0 V without a carrier, and its mean rises to half of vdd_pa
-  when the carrier starts. C_c couples that step to the gate, which sits about 0.4 V high until
-  R_B discharges it. Not fixed. The port rule that rf_in runs before en rises keeps normal use
-  clear of it, since en then rises at code 0 (design review R6).
+- **A carrier that starts while en is high overstressed M1 at ff_cold** (2.05 V). Cause: with en
+  high and no carrier the last stage rested on the rail at which the synthesiser stopped, and when
+  the carrier started its mean stepped by half of vdd_pa, which C_c passed to the gate. Fix: rf_in
+  is AC-coupled (1 pF) into the first driver stage. A 30 kΩ feedback from drv, opened while en is
+  low, biases its input at the switching point, and 150 kΩ to vss holds it low while en is low and
+  trims the duty. The duty now ramps in over about 36 ns. ``whole_missing`` gives 1.77 V,
+  ``whole_missing_high`` (rf_in idling at vdd_pa) 1.89 V and ``whole_late`` 1.91 V at ff_cold
+  (schematic). The first stage is now a feedback amplifier with a self-biased input. Its start-up
+  is the carrier's start after en in ``whole_missing`` and ``whole_missing_high``, and en rising
+  with the carrier running in ``whole``, at the four corners. It is a single inverting stage with
+  resistive feedback, which has no second stable state.
+- **A self-biased input alone skewed the duty at the gate** to about 61 % and lowered the gate
+  fundamental. Fix: the 150 kΩ pull-down brings the duty back to about 52 %.
+- **Benches read the gate swing before the driver settled.** The driver's input bias settles in
+  about 150 ns, so a 40 ns window read the core 10 dB low at ss_cold. Fix: the pa, driver and
+  core benches measure from 150 ns or later.
 
 Calibration range and accuracy
 ------------------------------
@@ -107,11 +115,28 @@ These are open and listed on ``signoff/pending``. Figures are from the schematic
   crossing gives −0.16 dBm at code 31 and −0.42 dBm at code 28, and 0.1 dBm at code 28 at ss
   with res and cap low. The output stage needs more current capability at the weak corners, or
   a lower load resistance, and the design map must then hold the stress rule at ff_cold.
-- **The peak detector reads the crest.** H2 and H3 at −22 to −26 dBc lift the peak of rf_out by
-  0.32 to 0.84 dB above its fundamental, depending on the corner. The trip is placed on the
-  fundamental, so each corner lands 0.3 to 0.5 dB low. The landing cannot simply be raised,
-  since ss_cold would then need code 29 or 30. A detector that averages the positive and
-  negative peaks would cancel H2, and lower harmonics at rf_out would cut both terms.
+- **The peak detector read the crest.** H2 and H3 at −22 to −26 dBc lifted the peak of rf_out by
+  0.32 to 0.84 dB above its fundamental, so each corner landed 0.3 to 0.5 dB low. Fix: a
+  square-law power detector. Two long nfet_01v8 units (2 µm by 4 µm, in strong inversion) are
+  AC-coupled to rf_out and compared with a matched pair biased at mid ± Δ, which draws the mean
+  current of a sine of amplitude Δ·√2, so the trip is set by vref and a resistor ratio. A −22 dBc
+  harmonic then adds only its own power, about 0.03 dB, whatever its phase. The detector bench
+  gives trip errors from −0.135 to +0.061 dB over tt, ss_cold, ff_hot, ff_cold and ss at 85 °C
+  with either harmonic at any of four phases, and ``detector_mc`` gives σ 0.150 dB (schematic).
+  The comparator now has an NMOS input pair, because det and rep sit between 0.8 and 1.5 V, and
+  its output is high when inp is below inn, so that cmp high still means too much power.
+- **The carrier fed 0.2 V onto the detector load.** Cause: the squarers' gate charge feeds about
+  0.2 mA of carrier into the drain. Fix: an lvt cascode with 1 pF at the squarer drains.
+- **The phase of H2 moved the bench's trip by ±0.45 dB.** Causes: the harmonic sources had a DC
+  value at t = 0 that C_in held, and the gate bias path had a 114 ns time constant. Fix: sources
+  that start from zero, a 24 µA string, a small C_mid and a 4 kΩ R_g.
+- **The comparator's offset followed its last decision** (2 to 7 mV). Cause: the NOR latch
+  loaded outp and outn differently with its state. Fix: inverters in front of the latch.
+- **The detector leaked 199 nA with en low at ff_hot.** Fix: an hvt load switch, 0.45 nA.
+- **Recovery from a 6 dB step down is slow at 1.62 V** (open). After 45 ns det − rep is still
+  108 mV off at ff_cold and 3.8 mV at ss_cold, against 1.5 mV. Cause: at +6 dB the load drop
+  pushes the cascode and squarers into triode, and the 1 pF drain caps must recharge. Every 2 dB
+  step settles within 0.7 mV. A search trial at ff_cold steps down from code 16 by about 3 dB.
 
 Range and efficiency re-plan
 ----------------------------
@@ -165,3 +190,29 @@ about 0.1 dB, read between the bench's codes.
   cancels), lengths re-solved from the kit's head and body resistance, and Cs as two units of
   22.86 µm. The dac bench after the change gives a step of 20.3 mV at tt over codes 8 to 30,
   and bias_mc 0.28 and 0.64 codes (σ) at codes 10 and 27.
+
+Drawn core
+----------
+
+- **Vias failed Magic's DRC** (about 370 errors on the first build). A via drawn flush with its
+  metal misses the one-direction enclosure, and 0.23 µm generator strips are narrower than a
+  0.26 µm via1. Fix: metal patches around every cut, via2 only over inner source strips, and a
+  staircase for stacked vias.
+- **The planted layout fault was not caught at first.** Magic's ``load`` reopened the
+  ``pa_core.mag`` of the previous build and painted over it, so the deleted via was still there.
+  Fix: the script deletes old views before drawing.
+- **The extraction cut the gate swing at ss_cold** from 0.42 to 0.31 V (driver bench). The
+  bisection of the extracted wiring capacitance showed that the 60 fF at cpl and at the gate
+  (cpl to gate 36 fF, cpl to vss 15 fF, gate to vss 14 fF) cause it, because the last stage is
+  already slow at 0.95 V and −20 °C. The network's 96 fF (drain to rf_out) and 89 fF (rf_out to
+  vss) cost about 0.3 dB. First fix: Cs and Cp less those capacitances, the last stage at 15 and
+  36 µm and C_c at 0.8 pF. The pa bench on the extraction then gives −0.49 dBm at code 16, tt
+  (schematic +0.02) and −0.05 dBm at code 31, ss_cold, so ss_cold still does not reach its
+  landing with margin (open). The next step is a last stage sized for the extracted load at
+  ss_cold, with the design map's driver term taken again.
+
+- **The whole bench stopped at the second done** with a timestep too small at 1450.4 ns, at tt
+  (schematic) and ff_hot (extracted), after the driver's AC coupling. Cause: the co-simulated
+  done event fell where the solver could not place it, as in the late-carrier case above.
+  Fix: 130 ps on the logic's outputs and on the falling input bridge in place of 100 ps. A tt
+  run on the schematic with that change completes (t_done2 = 1450.48 ns).

@@ -129,9 +129,12 @@ built yet. Every open item is on ``signoff/pending``.
      - The detector read the crest of rf_out, so every corner landed 0.3 to 0.5 dB low and a
        −22 dBc harmonic moved the trip by up to ±0.6 dB with its phase.
      - high
-     - A detector whose reading follows the fundamental, described in the design notes.
-     - ``benches/detector.sp`` with −22 dBc of H2 and of H3 at four phases each: at most
-       0.053 dB at tt, ss_cold and ff_cold (met). ``detector_mc`` σ in CI.
+     - A square-law power detector against a matched pair at mid ± Δ, so the trip follows the
+       power of rf_out, in which a −22 dBc harmonic adds about 0.03 dB at any phase.
+     - ``benches/detector.sp`` with −22 dBc of H2 and of H3 at four phases each: −0.135 to
+       +0.061 dB over tt, ss_cold, ff_hot, ff_cold and ss at 85 °C (met). ``detector_mc``:
+       σ 0.150 dB against 0.15 (met, no margin). The whole bench lands within 0.1 dB of 0 dBm on
+       the schematic. Recovery from a 6 dB step down misses at 1.62 V (open, design notes).
    * - D4
      - The carrier's start kicked the gate 0.4 V high at ff_cold (2.05 V of VDS).
      - medium
