@@ -151,7 +151,9 @@ end
 
 
 def run_sweep(corner, folder, pdk_root=None, timeout=120):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TableError("PDK_ROOT is not set, so the kit's models cannot be found")
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "sweep.sp")
     with open(deck, "w") as handle:
