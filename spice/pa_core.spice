@@ -1,9 +1,10 @@
 .subckt pa_core drv ibias drain rf_out vdd_pa vss
 * LAST DRIVER STAGE
-* lvt for drive from 0.95 V at ss_cold, pfet 2.4 times the nfet for equal edges. Sized for
-* the extracted cpl and gate wiring (about 60 fF), which cost 0.75 dB at ss_cold with 12 and 30 um.
-XN1 cpl drv vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XP1 cpl drv vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+* lvt for drive from 0.95 V at ss_cold, pfet 2.4 times the nfet for equal edges. Scaled with
+* the first stage to 1.5 times 15 and 36 um: the extracted 27 fF at cpl and 14 fF at the gate
+* left cpl swinging 0.11 to 0.78 V at ss_cold; a larger last stage alone slows drv instead.
+XN1 cpl drv vss vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.16 ps=31.16
+XP1 cpl drv vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=54 l=0.35 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * COUPLING
 * 0.8 pF, scaled with M1's gate and the gate's wiring so the gate swings about 0.55 V at tt
