@@ -31,7 +31,7 @@ if code_read gt 0 and t_done2 gt t_done
 
 * WINDOWS
 * 122 carrier cycles from 10 ns after done. The forced window starts 60 ns
-* after the second done, since the gate bias steps there from code 0.
+* after the second done, since the gate bias steps there from midscale.
   let i1 = floor((t_done + 10n)/6.37755p)
   let j1 = floor((t_done2 + 60n)/6.37755p)
   set first = "$&i1"

@@ -33,9 +33,12 @@ module sar_fsm (
     end
 
   // SEARCH
+  // Reset holds midscale, the first trial, so that the gate bias charges from
+  // the rise of en. Started from code 0, the bias network (R_B with the gate
+  // and foot capacitors) was still 2.5 codes short at the first decision.
   always_ff @(posedge clk or negedge en)
     if (!en) begin
-      code    <= '0;
+      code    <= 5'b10000;
       trial   <= '0;
       done    <= 1'b0;
       clipped <= 1'b0;

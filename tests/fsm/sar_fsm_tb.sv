@@ -78,7 +78,7 @@ module sar_fsm_tb;
   task automatic power_down();
     #(PERIOD / 4) en = 1'b0;
     #1;
-    check(code === 5'd0 && done === 1'b0 && clipped === 1'b0,
+    check(code === 5'd16 && done === 1'b0 && clipped === 1'b0,
           $sformatf("reset not applied with en low: code %b done %b clipped %b",
                     code, done, clipped));
     repeat (2) @(posedge clk);
@@ -113,7 +113,7 @@ module sar_fsm_tb;
 
   // TESTS
   int         steps [STEP_COUNT];
-  int         expected_steps [STEP_COUNT] = '{0, 0, 16, 8, 12, 10, 9, 8};
+  int         expected_steps [STEP_COUNT] = '{16, 16, 16, 8, 12, 10, 9, 8};
   realtime    phases [4] = '{1.0, 10.0, 50.0, 99.0};
   logic [4:0] held_code;
 
@@ -125,11 +125,11 @@ module sar_fsm_tb;
     check(^{code, done, clipped} !== 1'bx,
           $sformatf("unknown output under reset: code %b done %b clipped %b",
                     code, done, clipped));
-    check(code === 5'd0 && done === 1'b0 && clipped === 1'b0, "outputs not zero under reset");
+    check(code === 5'd16 && done === 1'b0 && clipped === 1'b0, "outputs not at midscale under reset");
     watching = 1'b1;
     repeat (3) @(posedge clk);
     #1;
-    check(code === 5'd0 && done === 1'b0, "outputs moved with en low and clk running");
+    check(code === 5'd16 && done === 1'b0, "outputs moved with en low and clk running");
     end_test("reset with en low");
 
     // Comparator stuck
@@ -238,7 +238,7 @@ module sar_fsm_tb;
     code_load = 1'b1;
     #20 en = 1'b0;
     #1;
-    check(code === 5'd0 && done === 1'b0 && clipped === 1'b0,
+    check(code === 5'd16 && done === 1'b0 && clipped === 1'b0,
           $sformatf("en low mid-search: code %0d done %b clipped %b", code, done, clipped));
     code_load = 1'b0;
     target = 6;
@@ -258,7 +258,7 @@ module sar_fsm_tb;
     expect_result(16, 1'b1);
     #30 en = 1'b0;
     #1;
-    check(code === 5'd0 && done === 1'b0 && clipped === 1'b0,
+    check(code === 5'd16 && done === 1'b0 && clipped === 1'b0,
           $sformatf("en low mid-hold: code %0d done %b clipped %b", code, done, clipped));
     comparator_mode = MODEL;
     target = 5;
