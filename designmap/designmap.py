@@ -43,7 +43,7 @@ FINE_POINTS = 10
 VRF_AXIS = axis(0.30, 0.80, 0.01)
 CALIBRATION_VGB = axis(0.0, 1.25, 0.01)
 CALIBRATION_SAMPLES = 180
-CHECK_BUDGET = 3000
+CHECK_BUDGET = 10000
 
 # Corners that fail most often go first, so a rejected point costs one corner.
 STRESS_ORDER = ("ff_cold", "ff_hot", "ss_hot_low", "ss_cold", "tt")
@@ -206,6 +206,18 @@ def corner_stress(point, corner, table, caps, driver=None):
     # The driver runs from the drain rail, so the gate swing follows the corner's supply.
     vga = gate_amplitude(point, corner, driver)
     vrf = point["vrf"]
+    result = {"corner": corner.name, "vdd": corner.vdd, "vga": vga, "mim_factor": corner.mim_factor}
+
+    # A corner's larger swing can carry the gate past the kit's tables, and so past the
+    # device's rating; the point fails there rather than stopping the search.
+    if point["vgb"] - vga < caps.vg[0] or point["vgb"] + vga > caps.vg[-1]:
+        off = {"vgb": math.nan, "status": "off table", "vrf": math.nan, "pout_dbm": None,
+               "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan, "eta_pct": math.nan}
+        result.update({case: dict(off) for case in ("cal", "reach", "trial")})
+        result.update(vds_peak=math.nan, vgd_peak=math.nan, knee=math.nan, eta_pct=math.nan, **{"pass": False},
+                      failures=[f"gate swing of {vga:.3f} V about VGB {point['vgb']:.3f} V leaves the table"])
+        return result
+
     cgg_per_um, cd_per_um = capacitances(caps, point["vgb"], vga, vrf, corner.vdd)
     c_drain = float(cd_per_um) * point["width"]
     p_driver = driver_power(float(cgg_per_um), point["width"], corner.vdd, driver, corner.name)
@@ -216,7 +228,6 @@ def corner_stress(point, corner, table, caps, driver=None):
     swing_ratio = abs(impedances[1][0]) / abs(impedances[1][1])
     v_out = math.sqrt(2 * point["power"] * LOAD)
 
-    result = {"corner": corner.name, "vdd": corner.vdd, "vga": vga, "mim_factor": corner.mim_factor}
     inside = (CALIBRATION_VGB - vga >= table.vg[0]) & (CALIBRATION_VGB + vga <= table.vg[-1])
     biases = CALIBRATION_VGB[inside]
     if len(biases) < 2:

@@ -211,6 +211,18 @@ def test_strongest_device_sets_the_worst_gate_drain_stress(tmp_path, strong_corn
     assert stress[strong_corner]["cal"]["vgb"] < stress[weak_corner]["cal"]["vgb"]
 
 
+@pytest.mark.parametrize("vgb, passes", [(0.9, True), (1.5, False)])
+def test_gate_swing_past_the_table_fails_the_corner(vgb, passes):
+    caps = load_grid(case("caps"), designmap.CAP_COLUMNS)
+    point = {"vgb": vgb, "vga": 0.4, "vdd": 1.0, "vrf": 0.5, "width": 40.0, "w_over_l": 40 / 0.15,
+             "inductance": 3.75e-9, "rp": 366.0, "cs": 2e-12, "cp": 1.8e-12, "power": 1e-3}
+    result = designmap.corner_stress(point, designmap.CORNERS["tt"], table("linear"), caps)
+    leaves = any("leaves the table" in failure and "gate swing" in failure for failure in result["failures"])
+    assert leaves is not passes
+    if not passes:
+        assert result["pass"] is False
+
+
 @pytest.mark.parametrize("name, message", [
     ("missing_column", "missing column id_per_wl"),
     ("non_numeric", "is not a number"),
