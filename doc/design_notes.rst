@@ -102,7 +102,8 @@ Benches
 Calibration range and accuracy
 ------------------------------
 
-These are open and listed on ``signoff/pending``. Figures are from the schematic.
+Figures are from the schematic of the stage at the time. The re-plan in the next section closed
+the ss_cold margin, and the ss_hot_low crossing is taken up again under the drawn core.
 
 - **The code margin fails at ss_cold.** ss_cold lands at code 27, where one code moves the output
   by only 0.15 dB, so the threshold's 3σ of 0.45 dB spans three codes and the margin to code 30
@@ -207,9 +208,55 @@ Drawn core
   already slow at 0.95 V and −20 °C. The network's 96 fF (drain to rf_out) and 89 fF (rf_out to
   vss) cost about 0.3 dB. First fix: Cs and Cp less those capacitances, the last stage at 15 and
   36 µm and C_c at 0.8 pF. The pa bench on the extraction then gives −0.49 dBm at code 16, tt
-  (schematic +0.02) and −0.05 dBm at code 31, ss_cold, so ss_cold still does not reach its
-  landing with margin (open). The next step is a last stage sized for the extracted load at
-  ss_cold, with the design map's driver term taken again.
+  (schematic +0.02) and −0.05 dBm at code 31, ss_cold, so ss_cold still did not reach its
+  landing with margin.
+
+  Second fix: the whole driver chain at 1.5 times its first cut (first stage 36 and 72 µm,
+  last stage 22.5 and 54 µm). A larger last stage alone made the swing worse, because it slows
+  drv, and C_c between 0.4 and 1.0 pF hardly moved it. The driver bench on the extraction then
+  gives a gate swing of 0.523, 0.380, 0.547 and 0.582 V at tt, ss_cold, ff_hot and ff_cold, for
+  0.99, 0.67, 1.28 and 1.18 mW of driver power. On the extracted core the whole bench meets
+  every binding row at the four corners (codes 16, 25, 17 and 9, README). The stronger driver
+  moved ff_cold's landing from code 10 to 9, so its code room is only 0.04 dB (next entry).
+- **The code margin goal is missed at ff_cold on the extracted core.** The goal asks each
+  corner's code room to hold 3σ of the threshold error (0.45 dB) as well. ff_cold lands at
+  code 9 with 0.04 dB of room, and ss_cold at code 25 with 0.55 dB. A shift of the whole code
+  scale cannot serve both ends: ff_cold needs about 1.3 codes more (0.42 dB at 0.32 dB a step),
+  and ss_cold, where a code is only 0.18 dB, has 0.1 dB to spare. The span from ff_cold to
+  ss_cold (16 codes of a 22-code window) comes mainly from the driver's gate swing, 0.38 V at
+  ss_cold against 0.58 V at ff_cold, which follows the lvt devices and the rail. A gate swing
+  that does not follow the corner would shrink it, and is not built (open, listed).
+- **The design map found no point within 3000 stress checks** once it read the re-sized
+  driver's runs (power per µm of M1 1.5 times the first cut's). Fix: a budget of 10000 checks.
+  The map at tt then passes after 3400 checks at W 53.5 µm and 2.38 nH and predicts 21.3 %,
+  with 1.32 mW of driver at that width, against 25.4 % for the built 40 µm stage with 3.75 nH on
+  the whole bench (extracted core). Its prediction misses the whole bench by 4.1 points against
+  the 2 points asked, because its point is not the built one and it scales the driver with W
+  (open, listed). With ss_cold as the map's corner it passes after 1764 checks. With ff_cold
+  it finds no passing point within the budget, so ``make designmap CORNER=ff_cold`` fails and
+  its plot is no longer drawn. A corner's larger gate swing could also carry the gate past the
+  kit's tables, which stopped the map at ss_cold. Such a point now fails the stress rule at
+  that corner.
+- **make crossings on the extracted core** (pa, dac, detector_mc and comparator benches, with
+  the re-sized driver). 0 dBm lies near code 27.4 at ss_hot_low (−0.55 dBm at 24, +0.10 dBm at
+  28), 23.6 at ss_rc_low, 20.9 at ff_hot_low and 17.3 at rails_crossed. With bias 3σ the room
+  is 0.09 dB at ss_hot_low and 0.71 dB at ss_rc_low, so the code margin with 3σ of the
+  threshold error is −0.36 dB at ss_hot_low (open, listed) and +0.26 dB at ss_rc_low (met).
+  The DAC is monotonic at every crossing (smallest step 4.5 mV, ss_rc_low), the detector's
+  nominal trip error is −0.06 to +0.11 dB, and the comparator decides in 0.6 to 1.3 ns.
+- **The first decision was read before the gate bias had settled.** On the extracted core at
+  ff_cold, the whole bench with the first-cut driver read code 16 (+1.33 dBm) low and ended
+  there. The whole bench's ff_cold deck with the present driver, rerun with the detector and
+  bias nodes saved (extracted core, outside CI), showed the cause. The search started from
+  code 0, where the foot diode is off, and the gate node (about 1.3 pF with C_c) charges
+  through R_B with the foot capacitor behind it. 49 ns after the step to code 16 the gate was
+  53 mV (2.5 codes) short of its settled value and the output 0.8 dB low, and det and rep were
+  0.2 mV apart at the decision. Fix: the FSM holds midscale under reset, so the bias charges
+  from the rise of en, about 290 ns before the first decision. The same deck with the change
+  gives det − rep of −91 mV at the first decision, equal to its settled value. After the
+  8-code step that follows, det − rep is still 12 mV (about 0.25 dB) from its settled value at
+  the decision, because the detector recovers slowly from a step down (see the entry on
+  recovery from a 6 dB step). The later steps are smaller.
 
 - **The whole bench stopped at the second done** with a timestep too small at 1450.4 ns, at tt
   (schematic) and ff_hot (extracted), after the driver's AC coupling. Cause: the co-simulated

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8. Each finding below keeps its failing case, its severity, the fix, and
-the test or run that covers it, with its status in this tree. Figures are from the schematic in
-ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
+the test or run that covers it, with its status in this tree. Each figure says whether it comes
+from the schematic or from the extracted core (pa_core extracted, every other block schematic),
+both in ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
 built yet. Every open item is on ``signoff/pending``.
 
 .. list-table::
@@ -74,15 +75,13 @@ built yet. Every open item is on ``signoff/pending``.
      - medium
      - rf_in must run before en rises. When all five decisions agree the FSM raises clipped and
        ends at code 16 (all low) or code 0 (all high).
-     - ``tests/fsm/sar_fsm_tb.sv`` (cmp stuck low and stuck high) passes. On transistors
+     - ``tests/fsm/sar_fsm_tb.sv`` (cmp stuck low and stuck high) passes. On the extracted core
        (``whole_missing``, carrier from 840 ns after en, after done) the search ends clipped at
-       code 16 at every corner, but at ff_cold VDS reaches 2.05 V 2.5 ns after the carrier
-       starts (open). The driver's output steps from a static level to its mean when the
-       carrier starts, C_c passes that step to the gate, and the bias is briefly about 0.4 V
-       high. A carrier 400 ns after en (``whole_late``) arrives after the first decision, so the
-       decisions disagree and clipped stays low at every corner. tt, ss_cold and ff_hot still
-       land on their codes, but ff_cold ends at code 16 against 10 and VDS reaches 2.05 V
-       (open). The FSM only sees a carrier that is missing at all five decisions.
+       code 16 at every corner, with VDS at most 1.78 V at ff_cold (met, see D4). A carrier
+       400 ns after en (``whole_late``) arrives after the first decision, so the decisions
+       disagree and clipped stays low. At ff_cold it is read low in the code-24 trial, the
+       search ends at code 24 and VDS reaches 1.99 V (open). The FSM only sees a carrier that
+       is missing at all five decisions.
    * - C1
      - A part that needs code 31 reads low at every trial and is clipped to code 16, about 3 dB
        low. A nominal landing at code 29 with a 0.45 dB (3σ) threshold error lands there.
@@ -91,19 +90,20 @@ built yet. Every open item is on ``signoff/pending``.
        (``bias_mc``, 0.32 codes σ at code 10 and 0.67 at code 27) and 3σ of the threshold error
        measured by ``detector_mc``, both in dB of that corner's step.
      - Row ``code_room`` on ``whole`` (window less bias 3σ, in dB) at every corner, and goal
-       ``code_margin_db``, the worst corner's room less 3σ of ``detector_mc``. On the schematic
-       ss_cold (code 25) and ff_cold (code 11) kept 1.94 and 1.33 codes before the re-sized
-       driver. The CI figures are in the README.
+       ``code_margin_db``, the worst corner's room less 3σ of ``detector_mc``. On the extracted
+       core the row is met at every corner and the goal is −0.41 dB at ff_cold (open, see D1).
+       The CI figures are in the README.
    * - C2
      - The calibrated power, efficiency and stress rows are bound on the extracted core, but no
        planned run simulates the whole bench with the extracted core.
      - high
      - ``layout/pa_core.tcl`` draws the core, ``signoff/pa_core.toml`` checks it, and
        ``signoff/adamant_wren.toml`` names its layout, so every bench simulates the extraction.
-     - DRC and LVS pass. On the extraction the gate swing at ss_cold falls from 0.42 to 0.31 V
-       (driver bench), because about 60 fF of wiring at cpl and the gate loads a last stage that
-       is already slow at 0.95 V and −20 °C. ss_cold then reaches only −0.05 dBm at code 31 on
-       the pa bench (open, listed with the CI figures).
+     - DRC and LVS pass. The extraction's 60 fF of wiring at cpl and the gate first cut the gate
+       swing at ss_cold from 0.42 to 0.31 V (driver bench). With the driver chain at 1.5 times
+       its first cut the swing is 0.38 V, and ``whole`` on the extracted core meets pout_cal,
+       pout_quantised, efficiency, vds_peak and vgd_peak at the four corners (met, figures in
+       the README).
    * - D1
      - The range ends below 0 dBm at the weak end. ss at 0.95 V and 85 °C gave −0.16 dBm at code
        31, and ss_cold landed at code 27 where a code is only 0.15 dB (code margin −0.61).
@@ -111,20 +111,23 @@ built yet. Every open item is on ``signoff/pending``.
      - M1 at 40 µm (8 fingers of 5 µm), a 48-finger foot about 60 mV lower, R_B 10.6 kΩ.
        Three attempts are recorded in the design notes. The design map got a reach rule and the
        driver's measured gate swing at each corner.
-     - ``pa`` bench on the schematic: landings near codes 17.6, 25, 18.8 and 10.8 at tt,
-       ss_cold, ff_hot and ff_cold, and 25.6 at ss_rc_low (met). ss_hot_low needs code 30 or
-       more (open, listed). Row ``code_room`` and goal ``code_margin_db`` on ``whole`` hold the
-       margin with the measured threshold σ. On the extracted core ss_cold does not reach
-       0 dBm (open, see C2).
+     - ``whole`` on the extracted core lands at codes 16, 25, 17 and 9 at tt, ss_cold, ff_hot
+       and ff_cold, and row ``code_room`` is met at every corner (0.04 dB at ff_cold). Goal
+       ``code_margin_db``, which also holds 3σ of the measured threshold error, is −0.41 dB at
+       ff_cold (open, listed): no shift of the code scale serves both ff_cold and ss_cold.
+       ``make crossings`` on the extracted core: code margin +0.26 dB at ss_rc_low (met) and
+       −0.36 dB at ss_hot_low, where 0 dBm lies near code 27.4 (open, listed).
    * - D2
      - Efficiency had 0.24 points of margin at ff_hot, and the map predicted 30.5 % at tt against
        22.9 % because its driver term was 0.15 mW against 0.52 mW.
      - high
      - The map takes the driver's power and gate swing from ``benches/driver.sp`` at every
        corner it checks. ``make pa`` prints the map's prediction beside the whole bench.
-     - Map 25.0 % at tt against 26.1 % on ``whole`` at tt (schematic, met within 2 points).
-       Schematic efficiency at the four corners is in the README. On the extracted core the
-       efficiency at ss_cold falls below 22 % (open, see C2).
+     - Efficiency 25.5, 27.6, 22.1 and 21.5 % at tt, ss_cold, ff_hot and ff_cold on the
+       schematic, and 25.4, 24.8, 21.7 and 20.7 % on the extracted core (row met). The re-sized
+       driver draws 1.18 to 1.28 mW at the fast corners, so ff_cold misses the 22 % budget on
+       the schematic (open, listed). The map at tt predicts 21.3 % at its own point against
+       25.4 % on ``whole`` (extracted), 4.1 points apart (open, listed).
    * - D3
      - The detector read the crest of rf_out, so every corner landed 0.3 to 0.5 dB low and a
        −22 dBc harmonic moved the trip by up to ±0.6 dB with its phase.
@@ -133,23 +136,29 @@ built yet. Every open item is on ``signoff/pending``.
        power of rf_out, in which a −22 dBc harmonic adds about 0.03 dB at any phase.
      - ``benches/detector.sp`` with −22 dBc of H2 and of H3 at four phases each: −0.135 to
        +0.061 dB over tt, ss_cold, ff_hot, ff_cold and ss at 85 °C (met). ``detector_mc``:
-       σ 0.150 dB against 0.15 (met, no margin). The whole bench lands within 0.1 dB of 0 dBm on
-       the schematic. Recovery from a 6 dB step down misses at 1.62 V (open, design notes).
+       σ 0.150 dB against 0.15 (met, no margin). ``whole`` on the extracted core lands within
+       −0.37 to +0.08 dBm, each corner on the code just below its crossing. Goal
+       ``pout_error_budget_db`` is in the README. Recovery from a 6 dB step down misses at
+       1.62 V (open, design notes). The first decision was read before the gate bias settled
+       at ff_cold; the FSM now holds midscale under reset (design notes).
    * - D4
      - The carrier's start kicked the gate 0.4 V high at ff_cold (2.05 V of VDS).
      - medium
      - rf_in is AC-coupled into the first driver stage, whose input is biased by a 30 kΩ
        feedback from drv that en opens, and held low by 150 kΩ while disabled. The duty then
        ramps in over about 36 ns instead of stepping.
-     - ``whole_missing`` 1.77 V, ``whole_missing_high`` 1.89 V and ``whole_late`` 1.91 V at
-       ff_cold (schematic). All four corners in CI. ``late_carrier_clipped`` stays 0 (open).
+     - VDS at ff_cold on the extracted core: ``whole_missing`` 1.78 V and
+       ``whole_missing_high`` 1.88 V (met), ``whole_late`` 1.99 V, where the late carrier leaves
+       the search at code 24 (open, listed as a case outside the port rule). All four corners in
+       CI. ``late_carrier_clipped`` stays 0 (open).
    * - D5
      - The carrier source's power into rf_in was left out of every figure.
      - medium
      - ``whole`` prints ``rf_in_drive_mw``. ``benches/rf_in.sp`` measures the input capacitance
        from the fundamental of the input current.
-     - 100 fF and 0.047 mW into the pin at tt (79 to 121 fF over the corners, schematic). The
-       ports table of the README gives them.
+     - 140 fF and 0.055 mW into the pin at tt, 112 to 167 fF and 0.032 to 0.075 mW over the
+       four corners (``rf_in`` bench with the re-sized driver, extracted core). The ports table
+       of the README gives them (met).
    * - D6
      - Four benches named the standard-cell library by its install path.
      - low
@@ -160,7 +169,9 @@ built yet. Every open item is on ``signoff/pending``.
      - medium
      - ``make mismatch`` runs ``whole`` with 8 fixed-seed mismatch samples at each of ss_cold
        and ff_cold (``benches/mismatch.toml``).
-     - Not run yet (listed in ``signoff/pending``).
+     - Run on the extracted core. All 16 samples land inside codes 8 to 30 (24 to 26 at ss_cold,
+       9 and 10 at ff_cold), within −0.49 to +0.15 dBm, with a worst landing of 0.91 dB
+       (ff_cold sample 7), met. Each sample is listed in the README.
    * - D8
      - R_B and R_F at 1.0 µm and Cs at 32.33 µm a side could not be drawn by the kit's generators.
      - medium

@@ -31,7 +31,7 @@ power of rf_out and not its crest.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| rf_in | input | 0 to vdd_pa | 2.45 GHz carrier, running before en rises; AC-coupled, about 100 fF and 0.047 mW into the pin at tt (79 to 121 fF over the corners, `benches/rf_in.sp`, schematic) |
+| rf_in | input | 0 to vdd_pa | 2.45 GHz carrier, running before en rises; AC-coupled, about 140 fF and 0.055 mW into the pin at tt (112 to 167 fF and 0.032 to 0.075 mW over the four corners, `benches/rf_in.sp`, extracted core) |
 | rf_out | output | RF | 50 Ω antenna port |
 | en | input | vdd18 logic | wake-up enable, asynchronous to clk |
 | clk | input | vdd18 logic | 10 MHz calibration clock |
@@ -44,50 +44,86 @@ power of rf_out and not its crest.
 
 ## Results
 
-Two runs give the table below, both on this tree in ngspice 45. The schematic column is
-`signoff sim signoff/adamant_wren.toml whole --schematic` at the four corners (transistor level,
-estimated wire loads between blocks). The extracted column is `signoff sim
-signoff/adamant_wren.toml whole`, in which pa_core is the capacitance extraction of the drawn core
-and every other block is schematic, as `make test` runs it in CI. No figure comes from the model,
-which is not built yet. "–" marks a run that stopped: the schematic run at tt ended with a
-timestep too small at the second done, before the 130 ps logic delays that now avoid it.
+Two runs on this tree in ngspice 45 give the table below. The schematic column is `signoff sim
+signoff/adamant_wren.toml whole --schematic` at the four corners (transistor level, estimated wire
+loads between blocks). The extracted column is `signoff sim signoff/adamant_wren.toml whole`, in
+which pa_core is the capacitance extraction of the drawn core and every other block is schematic,
+as `make test` runs it in CI. No figure comes from the model, which is not built yet.
 
 | Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
-| Final code | 8 to 30 | – / 18 | 23 / 16 | 18 / 19 | 10 / 16 |
-| Output power (dBm) | 0 ± 1 | – / −0.15 | 0.09 / −3.67 | 0.00 / −0.05 | −0.02 / 1.33 |
-| Worst landing within one code step (dB) | ≤ 1 | – / 0.39 | 0.26 / 4.22 | 0.26 / 0.33 | 0.29 / 1.52 |
-| Efficiency from the 1.0 V rail (%) | ≥ 20 | – / 25.7 | 27.0 / 16.7 | 23.0 / 22.9 | 23.1 / 26.2 |
-| Peak drain-source voltage from enable (V) | ≤ 1.95 | – / 1.71 | 1.58 / 1.53 | 1.85 / 1.79 | 1.81 / 1.91 |
-| Peak gate-drain voltage from enable (V) | ≤ 1.95 | – / 1.31 | 1.12 / 1.04 | 1.45 / 1.43 | 1.53 / 1.51 |
-| Second harmonic (dBc) | ≤ −20 | – / −21.9 | −29.7 / −25.7 | −21.2 / −22.7 | −25.7 / −28.8 |
-| Third harmonic (dBc) | ≤ −20 | – / −32.0 | −31.7 / −35.0 | −22.8 / −26.4 | −23.0 / −25.4 |
-| Enable to final code (ns) | ≤ 1000 | – / 790 | 790 / 790 | 790 / 790 | 790 / 790 |
-| Total supply power (mW) | ≤ 7 at tt | – / 3.92 | 3.92 / 2.70 | 4.58 / 4.55 | 4.46 / 5.34 |
-| Code room after bias 3σ (dB) | ≥ 0 | – / 2.03 | 0.92 / 3.66 | 2.21 / 2.71 | 0.28 / 1.26 |
+| Final code | 8 to 30 | 14 / 16 | 19 / 25 | 17 / 17 | 8 / 9 |
+| Output power (dBm) | 0 ± 1 | −0.07 / 0.01 | 0.02 / 0.08 | 0.02 / −0.16 | −0.28 / −0.37 |
+| Worst landing within one code step (dB) | ≤ 1 | 0.37 / 0.28 | 0.26 / 0.26 | 0.31 / 0.46 | 0.63 / 0.78 |
+| Efficiency from the 1.0 V rail (%) | ≥ 20 | 25.5 / 25.4 | 27.6 / 24.8 | 22.1 / 21.7 | 21.5 / 20.7 |
+| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.68 / 1.76 | 1.63 / 1.59 | 1.87 / 1.83 | 1.84 / 1.79 |
+| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.34 / 1.31 | 1.15 / 1.11 | 1.39 / 1.38 | 1.54 / 1.50 |
+| Second harmonic (dBc) | ≤ −20 | −20.8 / −20.7 | −24.6 / −30.5 | −20.8 / −21.3 | −26.5 / −25.6 |
+| Third harmonic (dBc) | ≤ −20 | −25.4 / −30.0 | −30.4 / −32.2 | −22.8 / −26.0 | −22.8 / −25.2 |
+| Enable to final code (ns) | ≤ 1000 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 |
+| Total supply power (mW) | ≤ 7 at tt | 4.03 / 4.12 | 3.77 / 4.24 | 4.77 / 4.67 | 4.51 / 4.58 |
+| Code room after bias 3σ (dB) | ≥ 0 | 1.43 / 1.78 | 2.31 / 0.55 | 2.25 / 2.31 | −0.30 / 0.04 |
 
-On the schematic every corner lands within 0.1 dB of 0 dBm, because the power detector follows
-the fundamental. On the extracted core the gate swing at ss_cold falls from 0.42 to 0.31 V
-(driver bench), because the wiring at cpl and the gate loads a last stage that is already slow at
-0.95 V and −20 °C, so ss_cold misses its window; this and every other open item is listed in
-`signoff/pending` with its figure. Other figures:
+On the extracted core every binding row is met at the four corners, and each corner lands on the
+code just below its crossing of the detector's trip. The driver chain is sized for the
+extraction's wiring at cpl and the gate, so on the schematic, which carries only estimated wire
+loads, ff_cold is stronger and lands at code 8 with a code room of −0.30 dB. That schematic
+figure is a listed miss; CI judges the extracted core. Open items, each with its figure, are in
+`signoff/pending`. Other figures:
 
+- Goals on the extracted core: the calibrated power budget (worst landing plus 3σ of the
+  threshold error) is 0.78 + 0.45 = 1.23 dB against 1.0 dB, and the code margin (code room less
+  3σ of the threshold error) is 0.04 − 0.45 = −0.41 dB at ff_cold. Both are open.
 - Detector and comparator threshold error, 40 mismatch samples at tt (`detector_mc`, CI): σ
-  0.150 dB and 0.52 dB as 3σ about the mean, against 0.6 dB. The detector bench with −22 dBc of
+  0.150 dB, 0.52 dB as 3σ about the mean, against 0.6 dB. The detector bench with −22 dBc of
   H2 or H3 at four phases moves the trip by −0.135 to +0.061 dB over five conditions.
-- rf_in takes 0.027 to 0.065 mW over the corners in the whole bench (`rf_in_drive_mw`).
-- The carrier missing through the search ends clipped at code 16 at every corner, with VDS at
-  most 1.74 V (rf_in idling low) and 1.87 V (idling at vdd_pa) at ff_cold on the extracted core.
-- The design map at tt chooses W 52 µm, VGB 0.85 V, VGA 0.40 V and 3.02 nH and predicts 25.0 %
-  (`make designmap`, map model with the driver bench's power and gate swing). The built stage is
-  40 µm with 3.75 nH (reasons in `doc/design_notes.rst`).
-- `make crossings` was not rerun on this stage. The pa bench before the carrier's AC coupling put
-  ss_rc_low's landing near code 25.6 and ss_hot_low's near code 30 (schematic).
-- `make mismatch` (whole bench, 8 samples at each of ss_cold and ff_cold) is built and has not
-  been run, so no sample's landing is recorded yet.
-- The stretch rows (30 % at tt, −25 dBc) are missed.
+- rf_in takes 0.033 to 0.077 mW over the corners in the whole bench (`rf_in_drive_mw`, extracted).
+- With the carrier missing through the search, every corner ends clipped at code 16. At ff_cold
+  on the extracted core VDS reaches 1.78 V with rf_in idling low and 1.88 V idling at vdd_pa. A
+  carrier that starts 400 ns after en (`whole_late`) leaves ff_cold at code 24 with 1.99 V,
+  outside the port rule and listed.
+- The design map at tt (`make designmap`, map model with the driver bench's power and gate swing
+  on the extracted core) chooses W 53.5 µm, 2.38 nH and VGB 0.825 V and predicts 21.3 % with
+  1.32 mW of driver, against 25.4 % for the built 40 µm stage with 3.75 nH on the whole bench
+  (extracted). The built stage is not the map's point (reasons in `doc/design_notes.rst`).
+- The stretch rows are missed: 25.4 % at tt against 30 %, and H2 −20.7 dBc at tt against
+  −25 dBc (extracted). H3 meets −25 dBc at every corner.
 
-## Getting started
+### Range crossings
+
+`make crossings` on the extracted core (pa bench at fixed codes, dac, detector_mc without
+samples, comparator):
+
+| Crossing | 0 dBm near code | Code margin with 3σ threshold (dB) | DAC smallest step (mV) | Detector trip error (dB) |
+|---|---|---|---|---|
+| ss_hot_low (ss, 0.95 V, 85 °C, RC high) | 27.4 | −0.36 (open) | 13.8 | −0.06 |
+| ff_hot_low (ff, 0.95 V, 85 °C, RC low) | 20.9 | +1.04 | 20.4 | +0.02 |
+| ss_rc_low (ss, 0.95 V, −20 °C, RC low) | 23.6 | +0.26 | 4.5 | +0.11 |
+| rails_crossed (tt, 0.95 V, vdd18 1.98 V) | 17.3 | +1.60 | 18.5 | +0.03 |
+
+The comparator decides in 0.6 to 1.3 ns at every crossing.
+
+### Whole-bench mismatch
+
+`make mismatch` on the extracted core (`signoff sim benches/mismatch.toml whole`, 8 fixed-seed
+mismatch samples at each of ss_cold and ff_cold, outside CI). Every sample lands inside codes 8
+to 30 and within 0 dBm ± 1 dB, and its worst landing within one code step stays within 1 dB.
+
+| Sample | ss_cold code | ss_cold dBm | ss_cold worst (dB) | ff_cold code | ff_cold dBm | ff_cold worst (dB) |
+|---|---|---|---|---|---|---|
+| nominal | 25 | 0.08 | 0.26 | 9 | −0.37 | 0.78 |
+| 1 | 24 | −0.15 | 0.33 | 10 | −0.02 | 0.35 |
+| 2 | 24 | 0.02 | 0.18 | 9 | −0.19 | 0.62 |
+| 3 | 24 | 0.01 | 0.18 | 9 | −0.30 | 0.68 |
+| 4 | 24 | 0.15 | 0.30 | 9 | −0.19 | 0.58 |
+| 5 | 26 | 0.08 | 0.23 | 10 | −0.18 | 0.50 |
+| 6 | 24 | 0.11 | 0.27 | 9 | −0.25 | 0.66 |
+| 7 | 24 | −0.10 | 0.26 | 9 | −0.49 | 0.91 |
+| 8 | 24 | 0.06 | 0.22 | 10 | 0.08 | 0.40 |
+
+The worst sample, ff_cold sample 7, lands at code 9 with 0.91 dB within one code step, which
+leaves 0.09 dB to the 1 dB limit.
+
 ## Getting started
 
 ```
@@ -109,8 +145,9 @@ make test    # unit tests, FSM test, then signoff run on every configuration in 
 | `make mismatch` | the whole bench with 8 fixed-seed mismatch samples at each of ss_cold and ff_cold (`benches/mismatch.toml`), outside CI |
 | `make sweep` | not built yet (listed in `signoff/pending`) |
 
-The design map plots in `doc/plots/` are generated by `make designmap`, and
-`doc/plots/pa_core_layout.png` by `layout/plot_layout.py` (run through `$PYTHON_EXE`, which has
+The design map plots in `doc/plots/` are generated by `make designmap` at tt, ss_cold and ff_hot.
+At ff_cold the map finds no point within its 10000 stress checks that meets the rules at every
+corner, so `make designmap CORNER=ff_cold` fails and draws no plot. `doc/plots/pa_core_layout.png` is drawn by `layout/plot_layout.py` (run through `$PYTHON_EXE`, which has
 the klayout module) from the drawn core. Both are committed with their generators.
 
 ## Tools
