@@ -202,6 +202,11 @@ def drain_swing(terms, impedances, w_over_l):
     return wave
 
 
+def off_table(vrf):
+    return {"vgb": math.nan, "status": "off table", "vrf": vrf, "pout_dbm": None,
+            "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan, "eta_pct": math.nan}
+
+
 def corner_stress(point, corner, table, caps, driver=None):
     # The driver runs from the drain rail, so the gate swing follows the corner's supply.
     vga = gate_amplitude(point, corner, driver)
@@ -211,9 +216,7 @@ def corner_stress(point, corner, table, caps, driver=None):
     # A corner's larger swing can carry the gate past the kit's tables, and so past the
     # device's rating; the point fails there rather than stopping the search.
     if point["vgb"] - vga < caps.vg[0] or point["vgb"] + vga > caps.vg[-1]:
-        off = {"vgb": math.nan, "status": "off table", "vrf": math.nan, "pout_dbm": None,
-               "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan, "eta_pct": math.nan}
-        result.update({case: dict(off) for case in ("cal", "reach", "trial")})
+        result.update({case: off_table(math.nan) for case in ("cal", "reach", "trial")})
         result.update(vds_peak=math.nan, vgd_peak=math.nan, knee=math.nan, eta_pct=math.nan, **{"pass": False},
                       failures=[f"gate swing of {vga:.3f} V about VGB {point['vgb']:.3f} V leaves the table"])
         return result
@@ -237,9 +240,7 @@ def corner_stress(point, corner, table, caps, driver=None):
         vrf_corner = target * swing_ratio
         low, high = corner.vdd - vrf_corner, corner.vdd + vrf_corner
         if low < table.vd[0] or high > table.vd[-1]:
-            result[case] = {"vgb": math.nan, "status": "off table", "vrf": vrf_corner, "pout_dbm": None,
-                            "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan,
-                            "eta_pct": math.nan}
+            result[case] = off_table(vrf_corner)
             continue
         needed = target / abs(impedances[1][1]) / point["w_over_l"]
         curve = drain_terms(table, biases, vga, vrf_corner, corner.vdd, CALIBRATION_SAMPLES)["a1"]

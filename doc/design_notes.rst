@@ -221,7 +221,8 @@ Drawn core
 - **The code margin goal is missed at ff_cold on the extracted core.** The goal asks each
   corner's code room to hold 3σ of the threshold error (0.45 dB) as well. ff_cold lands at
   code 9 with 0.04 dB of room, and ss_cold at code 25 with 0.55 dB. A shift of the whole code
-  scale cannot serve both ends: ff_cold needs about 1.3 codes more (0.42 dB at 0.32 dB a step),
+  scale cannot serve both ends: ff_cold needs about one code more (0.41 dB a step on the whole
+  bench),
   and ss_cold, where a code is only 0.18 dB, has 0.1 dB to spare. The span from ff_cold to
   ss_cold (16 codes of a 22-code window) comes mainly from the driver's gate swing, 0.38 V at
   ss_cold against 0.58 V at ff_cold, which follows the lvt devices and the rail. A gate swing
@@ -239,7 +240,9 @@ Drawn core
   that corner.
 - **make crossings on the extracted core** (pa, dac, detector_mc and comparator benches, with
   the re-sized driver). 0 dBm lies near code 27.4 at ss_hot_low (−0.55 dBm at 24, +0.10 dBm at
-  28), 23.6 at ss_rc_low, 20.9 at ff_hot_low and 17.3 at rails_crossed. With bias 3σ the room
+  28), 23.6 at ss_rc_low, 20.9 at ff_hot_low and 17.3 at rails_crossed. These crossings and
+  the margins below are interpolated by hand between the bench's fixed codes, with the room as
+  the whole bench's code_room computes it, so they are estimates. With bias 3σ the room
   is 0.09 dB at ss_hot_low and 0.71 dB at ss_rc_low, so the code margin with 3σ of the
   threshold error is −0.36 dB at ss_hot_low (open, listed) and +0.26 dB at ss_rc_low (met).
   The DAC is monotonic at every crossing (smallest step 4.5 mV, ss_rc_low), the detector's

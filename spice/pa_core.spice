@@ -7,7 +7,7 @@ XN1 cpl drv vss vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=0.15 nf=3 ad=4.35 as=4.
 XP1 cpl drv vdd_pa vdd_pa sky130_fd_pr__pfet_01v8_lvt w=54 l=0.35 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * COUPLING
-* 0.8 pF, scaled with M1's gate and the gate's wiring so the gate swings about 0.55 V at tt
+* 0.8 pF against M1's gate and the gate's wiring; the gate swings 0.52 V at tt with this driver
 XCC gate cpl sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * OUTPUT DEVICE

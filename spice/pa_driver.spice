@@ -1,7 +1,8 @@
 .subckt pa_driver rf_in en drv vdd_pa vss
 * INPUT COUPLING
 * rf_in is AC-coupled so that the driver's rest no longer follows the level at which the
-* synthesiser stops. 1 pF against about 0.3 pF of stage input (estimate) keeps about 0.77 of the carrier's swing.
+* synthesiser stops. rf_in measures 140 fF at tt in series with this 1 pF, so the stage input is
+* about 0.16 pF and x keeps about 0.86 of the carrier's swing.
 XCIN rf_in x sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * 30 kohm from drv sets x to the stage's switching point, 36 ns with the input node. When the
 * carrier starts after en, its duty then ramps in over tens of ns rather than stepping the core's

@@ -92,7 +92,10 @@ figure is a listed miss; CI judges the extracted core. Open items, each with its
 ### Range crossings
 
 `make crossings` on the extracted core (pa bench at fixed codes, dac, detector_mc without
-samples, comparator):
+samples, comparator). The code of 0 dBm and the code margin are interpolated by hand between the
+pa bench's codes 8, 12, 16, 20, 24, 28 and 31, with the room as the whole bench's code_room
+computes it less 3 × 0.150 dB, so they are estimates and no row judges them. The DAC step and
+the detector trip error are the benches' own figures.
 
 | Crossing | 0 dBm near code | Code margin with 3σ threshold (dB) | DAC smallest step (mV) | Detector trip error (dB) |
 |---|---|---|---|---|
