@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all rtl designmap pa crossings mismatch test test-python test-fsm signoff layout layout-gds sweep clean
+.PHONY: all rtl logic flow designmap pa crossings mismatch test test-python test-fsm signoff layout layout-gds sweep clean
 
 all: rtl
 
@@ -31,6 +31,19 @@ build/rtl/whole_logic: benches/whole_logic.sv rtl/sar_fsm_cosim.sv rtl/sar_fsm.s
 build/rtl/sar_fsm_tb: rtl/sar_fsm.sv tests/fsm/sar_fsm_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# FSM THROUGH THE STOCK FLOW
+# Every run starts afresh, because the stock flow does not redo a step when only its
+# configuration has changed. MAKEFLAGS is dropped so that no setting of ours reaches it.
+FLOW_WORK ?= build/flow
+
+flow:
+	@test -n "$(FLOW_HOME)" && test -n "$(PDK_ROOT)" || { echo "make flow: FLOW_HOME and PDK_ROOT must be set" >&2; exit 1; }
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	@cd $(FLOW_WORK) && env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) >flow.log 2>&1 \
+	  || { tail -n 40 flow.log >&2; echo "make flow: the flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+	@$(PYTHON) flow/flow_figures.py $(FLOW_WORK)
 
 # DESIGN MAP
 # The driver's power and gate swing come from transistor runs of the built driver chain at the
