@@ -32,6 +32,11 @@ build/rtl/sar_fsm_tb: rtl/sar_fsm.sv tests/fsm/sar_fsm_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# FSM AROUND THE MODEL
+# LOGIC_ARGS can point the bench at another model or parameter folder (--model, --params).
+logic:
+	tclsh benches/logic.tcl --work build/logic $(LOGIC_ARGS)
+
 # FSM THROUGH THE STOCK FLOW
 # Every run starts afresh, because the stock flow does not redo a step when only its
 # configuration has changed. MAKEFLAGS is dropped so that no setting of ours reaches it.
