@@ -86,6 +86,10 @@ figure is a listed miss; CI judges the extracted core. Open items, each with its
   on the extracted core) chooses W 53.5 µm, 2.38 nH and VGB 0.825 V and predicts 21.3 % with
   1.32 mW of driver, against 25.4 % for the built 40 µm stage with 3.75 nH on the whole bench
   (extracted). The built stage is not the map's point (reasons in `doc/design_notes.rst`).
+- The FSM through the stock OpenROAD flow for sky130hd at a 100 ns clock with a 5 % derate
+  (`signoff sim signoff/adamant_wren.toml flow`, routed): the worst slack is 0.764 ns at the slow
+  corner (ss, 100 °C, 1.60 V) and 0.101 ns at the fast corner (ff, −40 °C, 1.95 V), both on hold,
+  with no routing or antenna violation. Setup slack is 43 ns at both corners.
 - The stretch rows are missed: 25.4 % at tt against 30 %, and H2 −20.7 dBc at tt against
   −25 dBc (extracted). H3 meets −25 dBc at every corner.
 
@@ -141,6 +145,8 @@ make test    # unit tests, FSM test, then signoff run on every configuration in 
 | `make designmap POUT=0 VDD=1.0 QIND=10 CORNER=tt` | prints the efficiency design map and its chosen point, writes `build/designmap/CORNER.json` and `doc/plots/designmap_eta_CORNER.png` |
 | `make pa CORNER=tt TEMP=27` | runs the whole bench at one corner (`ss`, `ff`, or a corner name) and prints code, power, harmonics, efficiency and stress beside the map |
 | `make rtl` | compiles the FSM for the d_cosim runs |
+| `make logic` | runs the FSM's self-checking bench around the model with every corner's parameter file, and its reset test, into `build/logic` |
+| `make flow` | takes the FSM through the stock OpenROAD flow for sky130hd into `build/flow` and prints the routed slack at the slow and fast corners and the violations |
 | `make crossings` | runs the pa, dac, detector_mc and comparator benches once at the range crossings of `benches/crossings.toml` |
 | `make test` | pytest, the FSM's Icarus test, then `signoff run` on every configuration in `signoff/` (adamant_wren, bias_dac, pa_core) |
 | `make layout-gds` | draws pa_core in Magic into `build/layout/pa_core.gds` (CI calls it before `signoff run`) |
@@ -157,7 +163,7 @@ the klayout module) from the drawn core. Both are committed with their generator
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6 with tcllib, Python 3 with
 NumPy, Matplotlib and pytest, GNU make, Magic, Netgen and KLayout, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), and `signoff`, the
 project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list. `.ci/run` installs the
 Python packages (and Magic and Netgen from Debian where they are missing) and runs `make test`.
