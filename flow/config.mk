@@ -8,7 +8,8 @@ export SDC_FILE      = $(FLOW_DIR)/sar_fsm.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# The logic runs from vdd18 (1.62 to 1.98 V over -20 to 85 C).
+# The logic runs from vdd18 (1.62 to 1.98 V over -20 to 85 C). The fastest
+# view in the kit is at 1.95 V, 30 mV short of the top of the rail.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -23,6 +24,9 @@ export TNS_END_PERCENT   = 100
 # RUN
 export NUM_CORES := $(shell nproc)
 export OR_SEED   = 7
+
+# The stock final report gives the worst slack over both corners, so the
+# routed slack is written again for each corner on its own.
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
 # Yosys's abc hangs where TERM is unset or dumb, or TMPDIR is long.

@@ -1,5 +1,3 @@
-# The stock report_worst_slack takes the worst over every corner, so the
-# routed slack is written again for each corner on its own.
 set report [file join $::env(REPORTS_DIR) 6_corner_slack.rpt]
 set stream [open $report w]
 
