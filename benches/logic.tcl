@@ -56,8 +56,10 @@ foreach top {logic_tb logic_reset_tb} {
 
 # RUN
 # Every case is its own vvp run, with as many at once as there are cores.
+# nproc follows OMP_NUM_THREADS, which a caller may set to 1 for ngspice.
 proc core_count {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
@@ -105,6 +107,7 @@ set results [dict create]
 set running 0
 set next 0
 set limit [core_count]
+puts "[llength $cases] runs, $limit at once"
 while {$next < [llength $cases] || $running > 0} {
     while {$next < [llength $cases] && $running < $limit} {
         start_case $next
@@ -165,6 +168,5 @@ if {[llength $broken] > 0} {
     fail "[llength $broken] runs failed or gave no summary: [join $broken {, }]"
 }
 
-puts "[llength $cases] runs"
 puts "failures = $failures"
 puts "unknown_outputs = $unknown_outputs"

@@ -22,7 +22,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # RUN
-export NUM_CORES := $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which a caller may set to 1 for ngspice.
+export NUM_CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export OR_SEED   = 7
 
 # The stock final report gives the worst slack over both corners, so the
