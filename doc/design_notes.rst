@@ -62,6 +62,23 @@ Logic and co-simulation
   100 ps bridge edges.
 - **The bracket order of d_cosim vectors is MSB first.** An early probe suggested LSB first,
   but it was misled by the double clocking above.
+- **A carrier that starts during the search is not flagged (attempt 1, not kept).** On
+  ``whole_late`` the decisions at codes 16 and 24 read low before the carrier has ramped in, so
+  tt and ff_cold end at code 24 with clipped low. We tried one more decision after the fifth,
+  with the final code on the gate, falling back to code 16 with clipped high when it reads
+  high (done at 890 ns). On the extracted core (``whole_late``, one run at each corner) tt and
+  ff_cold then end at code 16 clipped, but ss_cold and ff_hot still end at 25 and 17 unclipped,
+  because there the carrier misses only the code-16 decision, which reads low with the carrier
+  too, and no decision can tell that search from a normal one. VDS at ff_cold stays 1.989 V,
+  reached at 751 ns at the end of the code-28 trial, before any verify. ``whole`` at the four
+  corners landed as before. The change was not kept, because it adds a hazard in normal
+  operation: the final code is one that has already read low, but after the last step down the
+  output sits up to 0.036 dB above its settled value (tt, 10 to 60 ns after the step against
+  100 ns later), so a part whose trip lies that close above its landing, or closer once
+  comparator noise is counted, would be thrown to code 16, about +2 dBm at ff_cold. Trading
+  that for half of a case outside the port rule is a bad exchange, so both late-carrier rows
+  stay open. A carrier-present check before the search, in the detector and not the FSM, is
+  the remaining lever.
 
 Benches
 -------
