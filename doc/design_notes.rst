@@ -266,3 +266,78 @@ Drawn core
   done event fell where the solver could not place it, as in the late-carrier case above.
   Fix: 130 ps on the logic's outputs and on the falling input bridge in place of 100 ps. A tt
   run on the schematic with that change completes (t_done2 = 1450.48 ns).
+
+Real-number model
+-----------------
+
+``model/pa_model.sv`` maps the code to the gate bias (bit currents with a headroom knee into R_F,
+R_B and the foot's inverse EKV law), drives the fitted law of M1 with the driver run's gate
+waveform, and solves the drain voltage at f0, 2f0 and 3f0 through the pi network by relaxed
+fixed-point iteration. ``model/bench.py`` fits it from block runs at the bench's corner (DAC at
+32 codes, driver chain and core at four codes, M1's DC sweep, AC runs of the network) and
+compares it with the pa bench's circuit (``benches/pa_circuit.inc``) stepped through every code in
+five runs. The figures below are from the model bench (``signoff sim signoff/adamant_wren.toml
+model``) on the extracted core, the other blocks schematic.
+
+- **The first prototype read 0.35 to 0.65 dB low** against the driver circuit's own output at
+  codes 8, 16 and 28 (tt). It was a Python version of the model's equations with M1's exact DC
+  table in place of a law. Cause: the AC run at quiescent bias put M1's small-signal conductance
+  at the drain (1.1 mS at tt) into the network's loss, and the device law carries it a second
+  time. Fix: the network's loss comes from an AC run with M1 off
+  (code 0), and M1's extra drain capacitance at midscale (10 fF at tt) from the difference of the
+  two runs. With that the prototype agreed within 0.05 dB.
+- **The driver bench's loads lowered the gate swing.** It loads drv with 15 fF against 5 fF in
+  the pa bench, which cut the gate swing by 1.1 % and the power at code 8 by 0.13 dB (tt). Fix:
+  the model's driver run keeps the driver bench's separate rail but the pa bench's loads.
+- **The stepped transistor runs were not settled everywhere.** At ss_cold the gate is still
+  2.8 mV low 150 ns after the start, an 8-code step is 6 mV short after 40 ns (tt), and at ff_cold
+  code 1 read 16 mV high 40 ns after the step from code 2, which alone gave 0.78 dB of
+  disagreement there. Fix: single-code steps down, the first window at 200 ns, and 100 to 250 ns
+  of settling below code 8. At code 0 the foot is off and the gate discharges over
+  microseconds, so the transistor figures of code 0 are not settled values. That code lies far
+  below the compared span at every corner.
+- **The carrier lowers the gate bias at the top codes** by 7 mV at code 31 (tt) and 10 mV
+  (ss_cold) against the DAC's operating point. Cause: the carrier reaches ibias through R_F, and
+  the unit sources lose mean current on the ripple near their knee. Fix: the model lowers the
+  knee by a drop fitted to the driver run's gate means at codes 8, 16, 24 and 31 (71 mV at tt).
+- **The device law missed by up to 5 % where it mattered.** Fitted evenly over the whole grid it
+  left 1.8 % rms on the class-C cycles, and the model read 0.06 to 0.09 dB high at codes 8 to
+  11 (tt).
+  Fix: grid points that no cycle of the codes reaches count a tenth in the fit, which leaves
+  0.9 % rms on the cycles at tt.
+
+The stepped runs give the same power as ``benches/pa.sp`` within 0.04 dB at codes 8, 16 and 24
+(tt): −3.104, 0.289 and 1.969 dBm against −3.141, 0.276 and 1.965 dBm. The pa bench's window
+starts at 150 ns, where the gate is not quite settled.
+
+The agreement row asks 0.5 dB at tt over the codes whose transistor power lies within 6 dB of
+0 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First working cut (dB, code)
+     - This tree (dB, code)
+     - Codes compared
+   * - tt
+     - 0.149 (7)
+     - 0.061 (20)
+     - 5 to 31
+   * - ss_cold
+     - 0.237 (15)
+     - 0.110 (15)
+     - 8 to 31
+   * - ff_hot
+     - 0.204 (24)
+     - FF_HOT
+     - FF_HOT_CODES
+   * - ff_cold
+     - 0.784 (1)
+     - FF_COLD
+     - FF_COLD_CODES
+
+At ff_hot and ff_cold the law reads 0.1 to 0.2 dB low in the top half of the codes, where the
+drain swings into the knee with a nearly square gate (third harmonic 23 to 26 % of the
+fundamental at the gate). With M1's exact DC table in place of the law the same runs agree
+within 0.1 dB, so the residual is the law's shape and not the cycle's physics.
