@@ -283,15 +283,15 @@ model``) on the extracted core, the other blocks schematic.
   codes 8, 16 and 28 (tt). It was a Python version of the model's equations with M1's exact DC
   table in place of a law. Cause: the AC run at quiescent bias put M1's small-signal conductance
   at the drain (1.1 mS at tt) into the network's loss, and the device law carries it a second
-  time. Fix: the network's loss comes from an AC run with M1 off
-  (code 0), and M1's extra drain capacitance at midscale (10 fF at tt) from the difference of the
-  two runs. With that the prototype agreed within 0.05 dB.
+  time. Fix: the network's loss comes from an AC run with M1 off (code 0), and M1's extra drain
+  capacitance at midscale (10 fF at tt) from the difference of the two runs. With that the
+  prototype agreed within 0.05 dB.
 - **The driver bench's loads lowered the gate swing.** It loads drv with 15 fF against 5 fF in
   the pa bench, which cut the gate swing by 1.1 % and the power at code 8 by 0.13 dB (tt). Fix:
   the model's driver run keeps the driver bench's separate rail but the pa bench's loads.
 - **The stepped transistor runs were not settled everywhere.** At ss_cold the gate is still
-  2.8 mV low 150 ns after the start, an 8-code step is 6 mV short after 40 ns (tt), and at ff_cold
-  code 1 read 16 mV high 40 ns after the step from code 2, which alone gave 0.78 dB of
+  2.8 mV low 150 ns after the start, an 8-code step is 6 mV short after 40 ns (tt), and at
+  ff_cold code 1 read 16 mV high 40 ns after the step from code 2, which alone gave 0.78 dB of
   disagreement there. Fix: single-code steps down, the first window at 200 ns, and 100 to 250 ns
   of settling below code 8. At code 0 the foot is off and the gate discharges over
   microseconds, so the transistor figures of code 0 are not settled values. That code lies far
@@ -302,42 +302,51 @@ model``) on the extracted core, the other blocks schematic.
   knee by a drop fitted to the driver run's gate means at codes 8, 16, 24 and 31 (71 mV at tt).
 - **The device law missed by up to 5 % where it mattered.** Fitted evenly over the whole grid it
   left 1.8 % rms on the class-C cycles, and the model read 0.06 to 0.09 dB high at codes 8 to
-  11 (tt).
-  Fix: grid points that no cycle of the codes reaches count a tenth in the fit, which leaves
-  0.9 % rms on the cycles at tt.
+  11 (tt). Fix: grid points that no cycle of the codes reaches count a tenth in the fit, which
+  leaves 0.9 % rms on the cycles at tt.
 
 The stepped runs give the same power as ``benches/pa.sp`` within 0.04 dB at codes 8, 16 and 24
 (tt): −3.104, 0.289 and 1.969 dBm against −3.141, 0.276 and 1.965 dBm. The pa bench's window
 starts at 150 ns, where the gate is not quite settled.
 
 The agreement row asks 0.5 dB at tt over the codes whose transistor power lies within 6 dB of
-0 dBm.
+0 dBm. The table gives the worst difference and its code for each stage of the model: the first
+cut, then the weighted law with the knee drop from three driver codes, then this tree (settled
+transistor runs and code 31 in the driver run).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - First working cut (dB, code)
+     - First cut (dB, code)
+     - Weighted law, knee drop (dB, code)
      - This tree (dB, code)
-     - Codes compared
+     - Codes compared in this tree
    * - tt
      - 0.149 (7)
+     - 0.094 (4)
      - 0.061 (20)
      - 5 to 31
    * - ss_cold
      - 0.237 (15)
+     - 0.163 (31)
      - 0.110 (15)
      - 8 to 31
    * - ff_hot
+     - not run
      - 0.204 (24)
-     - FF_HOT
-     - FF_HOT_CODES
+     - 0.202 (24)
+     - 5 to 31
    * - ff_cold
+     - not run
      - 0.784 (1)
-     - FF_COLD
-     - FF_COLD_CODES
+     - 0.239 (1)
+     - 1 to 31
 
-At ff_hot and ff_cold the law reads 0.1 to 0.2 dB low in the top half of the codes, where the
-drain swings into the knee with a nearly square gate (third harmonic 23 to 26 % of the
-fundamental at the gate). With M1's exact DC table in place of the law the same runs agree
-within 0.1 dB, so the residual is the law's shape and not the cycle's physics.
+At ff_hot and ff_cold the model reads 0.1 to 0.2 dB low in the top half of the codes, where the
+drain swings into the knee with a nearly square gate (third harmonic 23 and 26 % of the
+fundamental at the gate), and at ff_cold it reads 0.24 dB low at code 1. With M1's exact DC
+table in place of the law, the same equations on the same runs agree within 0.06 dB at ff_hot
+and 0.14 dB at ff_cold, so most of the residual is the law's shape. Weighting the law's fit
+towards the peak current (the floor at 20 % of the largest current) brings ff_hot to 0.12 dB but
+costs ff_cold's code 1 (0.29 dB), so the floor stays at 1 %.
