@@ -311,8 +311,8 @@ starts at 150 ns, where the gate is not quite settled.
 
 The agreement row asks 0.5 dB at tt over the codes whose transistor power lies within 6 dB of
 0 dBm. The table gives the worst difference and its code for each stage of the model: the first
-cut, then the weighted law with the knee drop from three driver codes, then this tree (settled
-transistor runs and code 31 in the driver run).
+cut, then the weighted law, the knee drop from three driver codes and the first window at
+200 ns, then this tree (longer settling at the low codes and code 31 in the driver run).
 
 .. list-table::
    :header-rows: 1
