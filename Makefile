@@ -136,9 +136,8 @@ sweep: layout-gds
 
 # DATASHEET CURVES, OUTSIDE CI
 datasheet: layout-gds rtl
-	$(SIGNOFF) sim $(CONFIG) pa --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/datasheet/pa
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/datasheet/model
-	$(PYTHON) scripts/plot_datasheet.py --pa build/datasheet/pa --model build/datasheet/model
+	$(PYTHON) scripts/plot_datasheet.py --model build/datasheet/model
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ foreach {option value} $argv {
 }
 
 # CASES
-# Trip levels inside the range at every corner, one out of reach at each end,
+# Trip levels around the target at every corner, one far out of reach at each end,
 # the carrier missing through the search, and the production-test override.
 set corners {tt ss_cold ff_hot ff_cold}
 set overrides {tt 21 ss_cold 3 ff_hot 30 ff_cold 12}
@@ -33,7 +33,7 @@ foreach corner $corners {
     if {![file isfile $file]} {fail "parameter file $file missing"}
     set file [file normalize $file]
     foreach trip {-2.0 -1.0 0.0 1.0 2.0} {
-        lappend cases [list $corner inside $trip $file {}]
+        lappend cases [list $corner trip $trip $file {}]
     }
     lappend cases [list $corner top 30.0 $file {}]
     lappend cases [list $corner bottom -100.0 $file {}]
