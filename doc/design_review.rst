@@ -79,9 +79,12 @@ built yet. Every open item is on ``signoff/pending``.
        (``whole_missing``, carrier from 840 ns after en, after done) the search ends clipped at
        code 16 at every corner, with VDS at most 1.78 V at ff_cold (met, see D4). A carrier
        400 ns after en (``whole_late``) arrives after the first decision, so the decisions
-       disagree and clipped stays low. At ff_cold it is read low in the code-24 trial, the
-       search ends at code 24 and VDS reaches 1.99 V (open). The FSM only sees a carrier that
-       is missing at all five decisions.
+       disagree and clipped stays low. At ff_cold the decisions at codes 16 and 24 read low
+       before the carrier has ramped in, the search ends at code 24 and VDS reaches 1.99 V in
+       the code-28 trial (open). The FSM only sees a carrier that is missing at all five
+       decisions. A verify decision after the fifth flagged tt and ff_cold but not ss_cold and
+       ff_hot, and was not kept because it puts a normal landing near its trip at risk
+       (design notes).
    * - C1
      - A part that needs code 31 reads low at every trial and is clipped to code 16, about 3 dB
        low. A nominal landing at code 29 with a 0.45 dB (3σ) threshold error lands there.

@@ -63,8 +63,9 @@ def series(logs, corner, name):
 def plot_pout(logs, path):
     figure, axis = plt.subplots(figsize=(4.2, 3.0), dpi=100)
     for corner in CORNERS:
-        transistor = series(logs, corner, "pa_pout_dbm")
-        curve = series(logs, corner, "model_pout_dbm")
+        # code 0 leaves the foot off, so the run has no settled figure there
+        transistor = {c: v for c, v in series(logs, corner, "pa_pout_dbm").items() if c >= 1}
+        curve = {c: v for c, v in series(logs, corner, "model_pout_dbm").items() if c >= 1}
         axis.plot(list(transistor), list(transistor.values()), "o", color=COLOURS[corner],
                   markersize=3, label=f"{corner} transistors")
         axis.plot(list(curve), list(curve.values()), "-", color=COLOURS[corner],
@@ -73,6 +74,7 @@ def plot_pout(logs, path):
     axis.set_xlabel("bias code", fontsize=8)
     axis.set_ylabel("output power (dBm)", fontsize=8)
     axis.set_xlim(0, 31)
+    axis.set_ylim(-14, 6)
     axis.tick_params(labelsize=7)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
@@ -104,8 +106,8 @@ def plot_harmonics(logs, path):
     figure, axes = plt.subplots(1, 2, figsize=(6.0, 2.8), dpi=100, sharey=True)
     for axis, name, title in ((axes[0], "h2_dbc", "H2"), (axes[1], "h3_dbc", "H3")):
         for corner in CORNERS:
-            values = series(logs, corner, "pa_" + name)
-            curve = series(logs, corner, "model_" + name)
+            values = {c: v for c, v in series(logs, corner, "pa_" + name).items() if c >= 1}
+            curve = {c: v for c, v in series(logs, corner, "model_" + name).items() if c >= 1}
             axis.plot(list(values), list(values.values()), "o", color=COLOURS[corner],
                       markersize=2, label=f"{corner} transistors")
             axis.plot(list(curve), list(curve.values()), "-", color=COLOURS[corner],
