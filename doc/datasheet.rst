@@ -391,8 +391,12 @@ fourth, and ``layout/plot_layout.py`` the last.
 
 .. figure:: plots/sweep_landing.png
 
-   Calibrated output power over vdd_pa, vdd18 and temperature at four process corners, from
-   the model with the FSM (``make sweep``). The table is in ``doc/sweep.rst``.
+   Calibrated output power and final code over vdd_pa, vdd18 and temperature at four process
+   corners, from the model with the FSM (``make sweep``, 72 points). The table is in
+   ``doc/sweep.rst``. Every point lands within 0 ± 1 dB, but the landing code falls by two to
+   three codes when vdd18 rises from 1.62 to 1.98 V, so with vdd18 at 1.98 V and a cold die
+   the code is low, H2 rises above −20 dBc at 12 points, and one point (ff, resistors and
+   capacitors low, 1.05 V, −20 °C) lands at code 7, below the window.
 
 .. figure:: plots/pa_core_layout.png
 
