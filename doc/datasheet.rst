@@ -396,7 +396,8 @@ fourth, and ``layout/plot_layout.py`` the last.
    ``doc/sweep.rst``. Every point lands within 0 ± 1 dB, but the landing code falls by two to
    three codes when vdd18 rises from 1.62 to 1.98 V, so with vdd18 at 1.98 V and a cold die
    the code is low, H2 rises above −20 dBc at 12 points, and one point (ff, resistors and
-   capacitors low, 1.05 V, −20 °C) lands at code 7, below the window.
+   capacitors low, 1.05 V, −20 °C) lands at code 7, below the window. The whole bench on the
+   extracted core confirms both at two of these points (next section).
 
 .. figure:: plots/pa_core_layout.png
 
@@ -430,4 +431,9 @@ Every item below is on ``signoff/pending`` with its figure.
 - **Efficiency budget of 22 %** on the schematic at every corner: 21.5 % at ff_cold.
 - **Design map agreement at tt**: the map predicts 21.3 % at its own point against 25.4 % for
   the built stage.
+- **vdd18 at 1.98 V with a cold die**, inside the operating range but at no CI corner. The
+  DAC's step rises with vdd18, the landing falls by two to three codes, and H2 rises. The
+  whole bench on the extracted core gives −18.5 dBc at tt, 1.0 V, −20 °C (code 12), and
+  −19.3 dBc with a code room of −0.30 dB at ff with resistors and capacitors low, 1.05 V,
+  −20 °C (code 8). ``make sweep`` misses H2 at 12 of its 72 points.
 - **Stretch rows**: 30 % efficiency and −25 dBc of H2 at tt are missed.

@@ -367,3 +367,24 @@ table in place of the law, the same equations on the same runs agree within 0.06
 and 0.14 dB at ff_cold, so most of the residual is the law's shape. Weighting the law's fit
 towards the peak current (the floor at 20 % of the largest current) brings ff_hot to 0.12 dB but
 costs ff_cold's code 1 (0.29 dB), so the floor stays at 1 %.
+
+Supply and temperature sweep
+----------------------------
+
+- **The landing falls with vdd18, and H2 rises with it.** ``make sweep`` (model with the FSM,
+  72 points) lands every point within 0 ± 1 dB, but the code falls by two to three codes
+  when vdd18 rises from 1.62 to 1.98 V. Cause: the DAC's code step follows vdd18 by about
+  17 % over its range (17.1 and 19.9 mV at tt, 27 °C, model_fit), because the unit sources
+  lose output resistance and mean current near their knee at 1.62 V. With vdd18 at 1.98 V and
+  a cold die the landing is low, and H2 is higher at low codes. The sweep misses H2 at 12
+  points and the code window at one. Two whole runs on the extracted core confirm it (one run
+  each, ``signoff sim ... whole --at temp=-20 --at vdd18=1.98``): at tt with 1.0 V the search
+  lands at code 12 with −0.21 dBm and H2 at −18.5 dBc, and at ff with resistors and capacitors
+  low and 1.05 V at code 8 with H2 at −19.3 dBc and a code room of −0.30 dB. No CI corner has
+  vdd18 at 1.98 V with a cold die, so CI does not see it (open, listed). A cascoded unit
+  source, or a longer unit, would hold the step against vdd18.
+- **The logic bench's +2 dBm trip lies above ss_cold's reach.** The model's output at code
+  31 stays below +2 dBm at ss_cold, so the FSM correctly ends clipped at code 16 there. The
+  bench first asserted that every trip near the target was in reach and counted that as a
+  failure. It now takes the expected result from the model's curve, inside or beyond reach,
+  and keeps the case.
