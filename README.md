@@ -98,7 +98,12 @@ figure is a listed miss; CI judges the extracted core. Open items, each with its
 - The FSM around the model (`logic` bench, four corners' parameter files, 37 cases) has no
   failed check and no unknown output after reset.
 - `make sweep` runs the model with the FSM over vdd_pa, vdd18 and temperature at four process
-  corners (72 points, model only); the table is `doc/sweep.rst`.
+  corners (72 points, model only); the table is `doc/sweep.rst`. Every point lands within
+  0 ± 1 dB, but with vdd18 at 1.98 V and a cold die the DAC's larger step puts the landing
+  two to three codes lower, where H2 is higher. The whole bench on the extracted core confirms
+  it at tt, 1.0 V, vdd18 1.98 V, −20 °C (code 12, H2 −18.5 dBc) and at ff with resistors and
+  capacitors low, 1.05 V, 1.98 V, −20 °C (code 8, H2 −19.3 dBc, code room −0.30 dB). No CI
+  corner has that combination; both are listed as open.
 - The stretch rows are missed: 25.4 % at tt against 30 %, and H2 −20.7 dBc at tt against
   −25 dBc (extracted). H3 meets −25 dBc at every corner.
 
