@@ -1,15 +1,9 @@
-* SUPPLIES AND REFERENCE
-Vpa vdd_pa 0 {vdd}
-V18 vdd18 0 {vdd18}
-Vrefs vref_s 0 1.2
-Rref vref_s vref 1k
+.include supplies.inc
 
-* CODE AND ENABLE
-* The deck sets the code. Each bit is a logic level through 100 ohm, en is held high.
+* CODE
+* The deck sets the code. Each bit is a logic level through 100 ohm.
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
-Ven en_s 0 {vdd18}
-Ren en_s en 1k
 Vc0 c0_s 0 {b0*vdd18}
 Vc1 c1_s 0 {b1*vdd18}
 Vc2 c2_s 0 {b2*vdd18}

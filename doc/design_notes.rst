@@ -305,7 +305,8 @@ model``) on the extracted core, the other blocks schematic.
   prototype agreed within 0.05 dB.
 - **The driver bench's loads lowered the gate swing.** It loads drv with 15 fF against 5 fF in
   the pa bench, which cut the gate swing by 1.1 % and the power at code 8 by 0.13 dB (tt). Fix:
-  the model's driver run keeps the driver bench's separate rail but the pa bench's loads.
+  the model's driver run simulates the pa bench's own circuit (``benches/pa_circuit.inc``), in
+  which the driver chain takes vdd_pa through a 0 V source that reads its current.
 - **The stepped transistor runs were not settled everywhere.** At ss_cold the gate is still
   2.8 mV low 150 ns after the start, an 8-code step is 6 mV short after 40 ns (tt), and at
   ff_cold code 1 read 16 mV high 40 ns after the step from code 2, which alone gave 0.78 dB of

@@ -90,10 +90,8 @@ def head(title, env):
 
 
 def stepped_codes(codes, switch_ns):
-    """Supplies, reference, en and the code bits of fixed_code.inc, the bits stepping at switch_ns."""
-    lines = ["* SUPPLIES AND REFERENCE", "Vpa vdd_pa 0 {vdd}", "V18 vdd18 0 {vdd18}",
-             "Vrefs vref_s 0 1.2", "Rref vref_s vref 1k", "", "* CODE AND ENABLE",
-             "Ven en_s 0 {vdd18}", "Ren en_s en 1k"]
+    """Supplies, reference and en as fixed_code.inc has them, the code bits stepping at switch_ns."""
+    lines = [f".include {os.path.join(ROOT, 'benches', 'supplies.inc')}", "", "* CODE"]
     for bit in range(5):
         level = (codes[0] >> bit) & 1
         points = [f"0 {{{level}*vdd18}}"]
@@ -152,23 +150,7 @@ def driver_deck(env):
     windows = "".join(window_lines(f"gate_code{code}", start, vectors) for code, start in zip(DRIVER_CODES, starts))
     return head("driver chain and core: gate swing and driver supply at four codes", env) + \
         stepped_codes(DRIVER_CODES, switches) + f"""
-* CARRIER
-Vrf rf_s 0 pulse(0 {{vdd}} 0 40p 40p 164.08p 408.163p)
-Rrf rf_s rf_in 100
-
-* AMPLIFIER
-* The driver and the core's last stage run from Vdrv, as in the driver bench. drv, ibias and
-* rf_out carry the pa bench's loads, because the model is compared with that bench.
-Vdrv vdd_drv 0 {{vdd}}
-Xdrv rf_in en drv vdd_drv 0 pa_driver
-Xdac c4 c3 c2 c1 c0 en vref ibias vdd18 0 bias_dac
-Xcore drv ibias drain rf_out vdd_drv 0 pa_core
-Xind vdd_pa drain inductor_q10
-Cdrv drv 0 5f
-Cib ibias 0 5f
-Cout rf_out 0 20f
-Rload rf_out 0 50
-Cdet rf_out 0 0.1p
+.include {os.path.join(ROOT, 'benches', 'pa_circuit.inc')}
 
 .control
 save v(xcore.gate) i(vdrv)

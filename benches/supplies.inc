@@ -1,0 +1,10 @@
+* SUPPLIES AND REFERENCE
+Vpa vdd_pa 0 {vdd}
+V18 vdd18 0 {vdd18}
+Vrefs vref_s 0 1.2
+Rref vref_s vref 1k
+
+* ENABLE
+* en is held high
+Ven en_s 0 {vdd18}
+Ren en_s en 1k
