@@ -311,7 +311,7 @@ benches have no schematic column.
      - 0.25, 0.60
    * - Model against transistors, every code within 6 dB of 0 dBm (dB)
      - ≤ 0.5 at tt
-     - 0.061 at tt over codes 5 to 31 (0.110, 0.202 and 0.239 at ss_cold, ff_hot and ff_cold, no row)
+     - 0.061 at tt over codes 5 to 31 (0.110, 0.203 and 0.237 at ss_cold, ff_hot and ff_cold, no row)
    * - Code step at the gate near midscale, as the model fits it (mV)
      - 14.5 to 24.5 at tt
      - 19.2 (tt), 14.9 (ss_cold), 21.8 (ff_hot), 17.5 (ff_cold)
@@ -377,7 +377,7 @@ fourth, and ``layout/plot_layout.py`` the last.
 
    Output power against bias code at the four corners, transistors (dots) and model (lines),
    extracted core. Model against transistors over every code within 6 dB of 0 dBm: 0.061 dB at
-   tt (the row), 0.110 dB at ss_cold, 0.202 dB at ff_hot and 0.239 dB at ff_cold.
+   tt (the row), 0.110 dB at ss_cold, 0.203 dB at ff_hot and 0.237 dB at ff_cold.
 
 .. figure:: plots/efficiency_vs_pout.png
 

@@ -353,12 +353,12 @@ cut, then the weighted law, the knee drop from three driver codes and the first 
    * - ff_hot
      - not run
      - 0.204 (24)
-     - 0.202 (24)
+     - 0.203 (24)
      - 5 to 31
    * - ff_cold
      - not run
      - 0.784 (1)
-     - 0.239 (1)
+     - 0.237 (1)
      - 1 to 31
 
 At ff_hot and ff_cold the model reads 0.1 to 0.2 dB low in the top half of the codes, where the

@@ -93,8 +93,8 @@ figure is a listed miss; CI judges the extracted core. Open items, each with its
   with no routing or antenna violation. Setup slack is 43 ns at both corners.
 - The real-number model (`model/pa_model.sv`, parameters fitted from block runs at the same
   corner) agrees with the transistor pa circuit within 0.061 dB at tt over codes 5 to 31
-  (`signoff sim signoff/adamant_wren.toml model`, extracted core), and within 0.110, 0.202 and
-  0.239 dB at ss_cold, ff_hot and ff_cold (`make datasheet`, no row there).
+  (`signoff sim signoff/adamant_wren.toml model`, extracted core), and within 0.110, 0.203 and
+  0.237 dB at ss_cold, ff_hot and ff_cold (`make datasheet`, no row there).
 - The FSM around the model (`logic` bench, four corners' parameter files, 37 cases) has no
   failed check and no unknown output after reset.
 - `make sweep` runs the model with the FSM over vdd_pa, vdd18 and temperature at four process
