@@ -24,8 +24,8 @@ foreach {option value} $argv {
 # CASES
 # Trip levels around the target at every corner, one far out of reach at each end,
 # the carrier missing through the search, and the production-test override.
-set corners {tt ss_cold ff_hot ff_cold}
-set overrides {tt 21 ss_cold 3 ff_hot 30 ff_cold 12}
+set corners {tt ss_cold ff_hot ff_cold ff_cold_hi18}
+set overrides {tt 21 ss_cold 3 ff_hot 30 ff_cold 12 ff_cold_hi18 7}
 
 set cases {}
 foreach corner $corners {

@@ -84,6 +84,12 @@ def test_worst_landing_known_answer():
     assert wm.worst_landing(-0.12, 0.18) == pytest.approx(0.42)
 
 
+def test_worst_landing_below_target_on_both_codes():
+    # both codes low: the landing's mirror image across one step is the worst
+    assert wm.worst_landing(-0.35, -0.05) == pytest.approx(0.65)
+    assert wm.worst_landing(-0.05, -0.35) == pytest.approx(0.35)
+
+
 def test_worst_landing_both_orders():
     assert wm.worst_landing(0.18, -0.12) == pytest.approx(0.48)
     assert wm.worst_landing(0.5, 0.2) == pytest.approx(0.8)
