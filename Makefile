@@ -10,6 +10,8 @@ CORNER ?= tt
 TEMP ?= 27
 
 export TMPDIR := /tmp
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/pa_core.gds
 comma := ,
 space := $(subst ,, )
 
@@ -52,44 +54,47 @@ flow:
 
 # DESIGN MAP
 # The driver's power and gate swing come from transistor runs of the built driver chain at the
-# map's corner and at every stress corner.
-STRESS_CORNERS ?= tt,ss_cold,ff_hot,ff_cold
+# map's corner and at every stress corner. The same runs drive the built stage's prediction.
+STRESS_CORNERS ?= tt,ss_cold,ff_hot,ff_cold,ff_cold_hi18
 DRIVER_RUNS = build/designmap/driver/spec/driver
 MAP_CORNERS = $(sort $(CORNER) $(subst $(comma), ,$(STRESS_CORNERS)))
 M1_WIDTH = $(shell sed -n 's/^XM1 .* w=\([0-9.]*\) .*/\1/p' spice/pa_core.spice)
 
-designmap:
+designmap: $(LAYOUT_GDS)
 	mkdir -p build/designmap
 	$(SIGNOFF) sim benches/crossings.toml driver --corner $(subst $(space),$(comma),$(MAP_CORNERS)) \
-	  --out build/designmap/driver >/dev/null
+	  --out build/designmap/driver >build/designmap/driver.log \
+	  || { tail -n 20 build/designmap/driver.log >&2; \
+	       echo "make designmap: the driver bench failed, see build/designmap/driver.log" >&2; exit 1; }
 	$(PYTHON) designmap/designmap.py --pout $(POUT) --vdd $(VDD) --qind $(QIND) --corner $(CORNER) --vgb-max $(VGB_MAX) \
 	  --stress-corners $(STRESS_CORNERS) --driver-width "$(M1_WIDTH)" \
 	  $(foreach c,$(MAP_CORNERS),--driver-run $(c)=$(DRIVER_RUNS)/$(c)/run.log) \
+	  --built-core spice/pa_core.spice --built-inductor spice/inductor_q10.spice \
 	  --json build/designmap/$(CORNER).json --png doc/plots/designmap_eta_$(CORNER).png
 
 # WHOLE AMPLIFIER FROM ENABLE
-pa: rtl
+pa: rtl $(LAYOUT_GDS)
 	tclsh scripts/pa.tcl $(CORNER) $(TEMP)
 
 # RANGE CROSSINGS, OUTSIDE CI
-crossings: rtl
+crossings: rtl $(LAYOUT_GDS)
 	$(SIGNOFF) sim benches/crossings.toml pa dac detector_mc comparator \
 	  --corner ss_hot_low,ff_hot_low,ss_rc_low,rails_crossed --samples 0 --out build/crossings
 
 # WHOLE AMPLIFIER WITH MISMATCH AT THE RANGE ENDS, OUTSIDE CI
-mismatch: rtl
+mismatch: rtl $(LAYOUT_GDS)
 	$(SIGNOFF) sim benches/mismatch.toml whole --corner ss_cold,ff_cold --out build/mismatch
 
 # REAL-NUMBER MODEL
 # model fits the model from block runs at one corner and compares it with the pa bench's
-# circuit at every code. model-params writes the fitted parameters of the four corners for
+# circuit at every code. model-params writes the fitted parameters of the CI corners for
 # the FSM's bench around the model.
-MODEL_CORNERS = tt ss_cold ff_hot ff_cold
+MODEL_CORNERS = tt ss_cold ff_hot ff_cold ff_cold_hi18
 
-model: layout-gds
+model: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model
 
-model-params: layout-gds
+model-params: $(LAYOUT_GDS)
 	rm -rf build/model_fit
 	$(SIGNOFF) sim $(CONFIG) model_fit --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/model_fit
 	mkdir -p model/params
@@ -112,30 +117,41 @@ test-fsm: build/rtl/sar_fsm_tb
 # Every configuration runs, and the target fails when any of them fails.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout-gds
+signoff: rtl $(LAYOUT_GDS)
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DRAWN CORE
-# layout-gds only draws the core, for CI's signoff run; layout also signs it off and reruns
-# the whole amplifier at tt on the extraction beside the schematic.
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# layout-gds draws the core when it is missing or older than its script or schematic; layout
+# also signs it off and reruns the whole amplifier at tt on the extraction beside the schematic.
+# Magic draws into a fresh folder and the GDS is moved into place only when complete, because
+# other runs may be reading the old one.
+layout-gds: $(LAYOUT_GDS)
 
-layout-gds:
+$(LAYOUT_GDS): layout/pa_core.tcl spice/pa_core.spice
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT must be set to draw pa_core" >&2; exit 1; }
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl </dev/null >build/layout/magic.log
-	@grep "^pa_core layout" build/layout/magic.log
+	@drawing=$$(mktemp -d build/layout/drawing.XXXXXX) && \
+	if PA_CORE_OUT=$(CURDIR)/$$drawing magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl \
+	     </dev/null >$$drawing/magic.log && test -s $$drawing/pa_core.gds; then \
+	  grep "Magic DRC errors" $$drawing/magic.log; \
+	  mv -f $$drawing/pa_core.gds $@ && rm -rf build/layout/views && mv $$drawing build/layout/views; \
+	  echo "pa_core layout: wrote $@, views and log in build/layout/views"; \
+	else \
+	  tail -n 20 $$drawing/magic.log >&2; \
+	  echo "make: Magic drew no pa_core, see $$drawing/magic.log" >&2; exit 1; \
+	fi
 
-layout: layout-gds rtl
+layout: $(LAYOUT_GDS) rtl
 	$(SIGNOFF) run signoff/pa_core.toml
 	tclsh scripts/pa.tcl tt 27 --layout
 
 # MODEL AND FSM OVER SUPPLY AND TEMPERATURE, OUTSIDE CI
 # Each grid point gets its own model_fit run; writes doc/sweep.rst and its plot.
-sweep: layout-gds
+sweep: $(LAYOUT_GDS)
 	tclsh scripts/sweep.tcl --out build/sweep
 
 # DATASHEET CURVES, OUTSIDE CI
-datasheet: layout-gds rtl
+datasheet: $(LAYOUT_GDS) rtl
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out build/datasheet/model
 	$(PYTHON) scripts/plot_datasheet.py --model build/datasheet/model
 

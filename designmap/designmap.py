@@ -31,8 +31,11 @@ TRIAL_DB = 2.0  # highest search trial, 8 code steps above target
 REACH_DB = 0.75  # power the bias range must still reach above target at every corner
 VGB_REACH = 1.10  # gate bias that the DAC gives near code 28 at ss_cold, leaving the top codes as margin
 HARMONIC_LIMIT = -22.0
+EFFICIENCY_MIN = 22.0  # % at every corner, 2 points above the specification's row for extraction
 MIM_FACTORS = (1 - nfet_sweep.MIM_SPREAD, 1.0, 1 + nfet_sweep.MIM_SPREAD)
 DRIVER_FACTOR = 1.5
+MIM_AREA = 2e-15  # F/um^2, cap_mim_m3_1 at typical
+MIM_GROWTH = 0.15  # um added to each side of a cap_mim_m3_1 by the kit's model
 
 # SEARCH GRIDS
 VGB_AXIS = axis(0.0, 0.7, 0.025)
@@ -44,9 +47,10 @@ VRF_AXIS = axis(0.30, 0.80, 0.01)
 CALIBRATION_VGB = axis(0.0, 1.25, 0.01)
 CALIBRATION_SAMPLES = 180
 CHECK_BUDGET = 10000
+BUILT_ROUNDS = 12
 
 # Corners that fail most often go first, so a rejected point costs one corner.
-STRESS_ORDER = ("ff_cold", "ff_hot", "ss_hot_low", "ss_cold", "tt")
+STRESS_ORDER = ("ff_hot", "ff_cold", "ff_cold_hi18", "ss_hot_low", "ss_cold", "tt")
 
 WORST_FIGURES = (("vds_peak", "VDS peak", True, "V"), ("vgd_peak", "VGD peak", True, "V"),
                  ("knee", "knee", False, "V"), ("eta_pct", "efficiency", False, "%"))
@@ -57,6 +61,15 @@ CAP_COLUMNS = ("cgg_per_um", "cdd_per_um", "cgd_per_um", "cdg_per_um")
 
 class DesignError(Exception):
     pass
+
+
+class NoPoint(DesignError):
+    """No map point meets the corner rule. The grid shown is at the drain swing of the most
+    efficient point that failed on efficiency alone, or else of the most efficient point."""
+
+    def __init__(self, message, grid):
+        super().__init__(message)
+        self.grid = grid
 
 
 # MAP
@@ -204,7 +217,18 @@ def drain_swing(terms, impedances, w_over_l):
 
 def off_table(vrf):
     return {"vgb": math.nan, "status": "off table", "vrf": vrf, "pout_dbm": None,
-            "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan, "eta_pct": math.nan}
+            "vds_peak": math.nan, "vgd_peak": math.nan, "knee": math.nan, "eta_pct": math.nan,
+            "h2_dbc": math.nan, "h3_dbc": math.nan}
+
+
+def load_harmonics(terms, impedances):
+    """Second and third harmonics of the load voltage against its fundamental, dBc."""
+    fundamental = abs(float(terms["a1"]) * impedances[1][1])
+    levels = {}
+    for n in (2, 3):
+        level = abs(float(terms[f"a{n}"]) * impedances[n][1])
+        levels[f"h{n}_dbc"] = 20 * math.log10(level / fundamental) if level > 0 and fundamental > 0 else -math.inf
+    return levels
 
 
 def corner_stress(point, corner, table, caps, driver=None):
@@ -261,6 +285,7 @@ def corner_stress(point, corner, table, caps, driver=None):
             "vgd_peak": float((VDD_MAX + drain - gate).max()),
             "knee": VDD_MIN + float(drain.min()),
             "eta_pct": 100 * point["power"] / (float(terms["i0"]) * point["w_over_l"] * corner.vdd + p_driver),
+            **load_harmonics(terms, impedances),
         }
 
     cal, trial = result["cal"], result["trial"]
@@ -285,6 +310,8 @@ def corner_stress(point, corner, table, caps, driver=None):
         failures.append(f"VGD peak {result['vgd_peak']:.3f} V")
     if result["knee"] < KNEE:
         failures.append(f"knee {result['knee']:.3f} V")
+    if math.isfinite(result["eta_pct"]) and result["eta_pct"] < EFFICIENCY_MIN:
+        failures.append(f"efficiency {result['eta_pct']:.1f} % below {EFFICIENCY_MIN:g} %")
     result["failures"] = failures
     result["pass"] = not failures
     return result
@@ -312,10 +339,135 @@ def worst_corner(results, key, highest=True):
     return name, results[name][key]
 
 
+# BUILT STAGE
+SPICE_SCALES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3))
+
+
+def spice_number(text, where):
+    lowered = text.lower()
+    for suffix, scale in SPICE_SCALES:
+        if lowered.endswith(suffix):
+            lowered, factor = lowered[:-len(suffix)], scale
+            break
+    else:
+        factor = 1.0
+    try:
+        return float(lowered) * factor
+    except ValueError:
+        raise DesignError(f"{where}: {text} is not a number") from None
+
+
+def subcircuit_lines(path, name):
+    """Lines of one subcircuit, continuations joined and comments dropped."""
+    if not os.path.isfile(path):
+        raise DesignError(f"{path}: netlist missing")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    inside, lines = False, []
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise DesignError(f"{path}: no complete subcircuit {name}")
+
+
+def instance(line, where):
+    """Nodes, model and parameters of an X line."""
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = spice_number(value, f"{where} {words[0]}")
+    return words[0], nodes[:-1], nodes[-1].lower(), params
+
+
+def read_built_stage(core_path, inductor_path):
+    """M1's width, the network's MIM capacitors and the inductor of the built amplifier."""
+    width, cs, cp = [], [], []
+    for line in subcircuit_lines(core_path, "pa_core"):
+        if not line[0] in "xX":
+            continue
+        name, nodes, model, params = instance(line, core_path)
+        if model.endswith("nfet_01v8") and nodes[:1] == ["drain"]:
+            if "w" not in params:
+                raise DesignError(f"{core_path}: {name} has no w")
+            width.append(params["w"])
+        elif model.endswith("cap_mim_m3_1"):
+            if "w" not in params or "l" not in params:
+                raise DesignError(f"{core_path}: {name} needs w and l")
+            capacitance = MIM_AREA * (params["w"] + MIM_GROWTH) * (params["l"] + MIM_GROWTH)
+            if sorted(nodes) == ["drain", "rf_out"]:
+                cs.append(capacitance)
+            elif sorted(nodes) == ["rf_out", "vss"]:
+                cp.append(capacitance)
+    for found, label in ((width, "output device on drain"), (cs, "MIM capacitor from drain to rf_out"),
+                         (cp, "MIM capacitor from rf_out to vss")):
+        if not found:
+            raise DesignError(f"{core_path}: no {label} in pa_core")
+
+    values = {}
+    for line in subcircuit_lines(inductor_path, "inductor_q10"):
+        words = line.replace(" = ", "=").split()
+        if words[0].lower() == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                values[key.lower()] = value
+    for key in ("lind", "qind"):
+        if key not in values:
+            raise DesignError(f"{inductor_path}: no .param {key} in inductor_q10")
+    inductance = spice_number(values["lind"], inductor_path)
+    qind = spice_number(values["qind"], inductor_path)
+    if not (inductance > 0 and qind > 0 and sum(width) > 0):
+        raise DesignError(f"{core_path}, {inductor_path}: width, lind and qind must be positive")
+    return {"width": sum(width), "w_over_l": sum(width) / CHANNEL_L, "cs": sum(cs), "cp": sum(cp),
+            "inductance": inductance, "qind": qind, "rp": qind * OMEGA * inductance}
+
+
+def built_check(built, tables, names, driver, power, vdd):
+    """The built stage at each corner's calibrated bias, with the driver bench's own swing and power.
+
+    The bias and drain swing that set the drain capacitance are found by
+    repeating the corner check until both settle.
+    """
+    results = {}
+    for name in names:
+        table, caps = tables[name]
+        point = dict(built, power=power, vdd=vdd, vga=driver["runs"][driver["corner"]]["vga"], vgb=0.8,
+                     vrf=0.6 * vdd)
+        for _ in range(BUILT_ROUNDS):
+            result = corner_stress(point, CORNERS[name], table, caps, driver)
+            cal = result["cal"]
+            if not math.isfinite(cal["vgb"]):
+                break
+            settled = abs(cal["vgb"] - point["vgb"]) < 1e-4 and abs(cal["vrf"] - point["vrf"]) < 1e-4
+            point.update(vgb=cal["vgb"], vrf=cal["vrf"])
+            if settled:
+                break
+        else:
+            raise DesignError(f"built stage at {name}: the calibrated bias did not settle in {BUILT_ROUNDS} rounds")
+        results[name] = result
+    return results
+
+
 # SEARCH
 def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS,
            driver=None, corner="tt"):
-    """Most efficient map point, over every drain swing, that meets the stress rule at every corner.
+    """Most efficient map point, over every drain swing, that meets the corner rule at every corner.
 
     Candidates are checked in falling efficiency, so the first that passes
     is the optimum and only points better than it are ever checked.
@@ -326,20 +478,50 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
     grids = [evaluate_map(design_table, design_caps, vrf, vdd, power, qind, vgb_axis, driver, corner)
              for vrf in vrf_choices]
     candidates = []
+    best = -math.inf
     for number, grid in enumerate(grids):
         for i, j in zip(*np.nonzero(np.isfinite(grid["eta"]))):
-            candidates.append((float(grid["eta"][i, j]), number, int(i), int(j)))
-    if not candidates:
+            eta = float(grid["eta"][i, j])
+            best = max(best, eta)
+            if 100 * eta >= EFFICIENCY_MIN:
+                candidates.append((eta, number, int(i), int(j)))
+    if best == -math.inf:
         raise DesignError("no point of the map has a pi network that meets the harmonic limit")
+    best_grid = max(grids, key=lambda grid: np.nanmax(grid["eta"], initial=-np.inf))
+    if not candidates:
+        raise NoPoint(f"no point of the map reaches the {EFFICIENCY_MIN:g} % efficiency budget at {corner} "
+                      f"(best {100 * best:.1f} %)", best_grid)
     candidates.sort(key=lambda item: (-item[0], -vrf_choices[item[1]], item[2], item[3]))
 
+    # Each rejected point is charged to the first corner and rule that it failed.
+    efficiency_limited = 0
+    first_limited = None
     for checks, (_, number, i, j) in enumerate(candidates[:CHECK_BUDGET], start=1):
         point = point_at(grids[number], i, j, vdd, power, qind)
-        if all(result["pass"] for result in stress_check(point, tables, ordered, True, driver).values()):
+        results = stress_check(point, tables, ordered, True, driver)
+        failed = [result for result in results.values() if not result["pass"]]
+        if not failed:
             return point, grids[number], checks
+        if all(failure.startswith("efficiency") for failure in failed[0]["failures"]):
+            efficiency_limited += 1
+            if first_limited is None:
+                first_limited = (point, failed[0])
+                best_grid = grids[number]
+    checked = min(len(candidates), CHECK_BUDGET)
     if len(candidates) > CHECK_BUDGET:
-        raise DesignError(f"stress search stopped after {CHECK_BUDGET} checks without a passing point")
-    raise DesignError(f"none of the {len(candidates)} map points meets the stress rule at every corner")
+        message = (f"search stopped after {CHECK_BUDGET} checks without a point that holds "
+                   f"{EFFICIENCY_MIN:g} % efficiency and the stress rule at every corner.")
+    else:
+        message = (f"none of the {checked} map points with at least {EFFICIENCY_MIN:g} % at {corner} holds "
+                   f"{EFFICIENCY_MIN:g} % efficiency and the stress rule at every corner.")
+    message += (f" {efficiency_limited} of them fail on efficiency alone and {checked - efficiency_limited} "
+                "on stress or reach.")
+    if first_limited is not None:
+        point, result = first_limited
+        message += (f" The most efficient of the first kind (VGB {point['vgb']:.3f} V, VGA {point['vga']:.3f} V, "
+                    f"vRF {point['vrf']:.2f} V, {100 * point['eta']:.1f} % at {corner}) falls to "
+                    f"{result['eta_pct']:.1f} % at {result['corner']}.")
+    raise NoPoint(message, best_grid)
 
 
 # REPORT
@@ -428,17 +610,17 @@ def print_point(point, pout_dbm, crest):
 def print_stress(results):
     print(f"Corners at the calibrated bias, at +{REACH_DB:g} dB and at the highest trial (+{TRIAL_DB:g} dB), peaks at "
           f"VDD {VDD_MAX:g} V and the knee at {VDD_MIN:g} V, efficiency at the calibrated bias")
-    print(f"  {'corner':10s} {'VGB cal':>8s} {'VGB +' + format(REACH_DB, 'g') + 'dB':>9s} {'VGB trial':>10s} "
+    print(f"  {'corner':12s} {'VGB cal':>8s} {'VGB +' + format(REACH_DB, 'g') + 'dB':>9s} {'VGB trial':>10s} "
           f"{'vRF cal':>8s} {'vRF trial':>10s} "
-          f"{'VDS pk':>7s} {'VGD pk':>7s} {'knee':>6s} {'eta %':>6s}  result")
+          f"{'VDS pk':>7s} {'VGD pk':>7s} {'knee':>6s} {'eta %':>6s} {'H2 dBc':>7s} {'H3 dBc':>7s}  result")
     for name, result in results.items():
         cal, trial = result["cal"], result["trial"]
         verdict = "pass" if result["pass"] else "FAIL " + "; ".join(result["failures"])
         limited = "*" if trial["status"] == "below" else " "
-        print(f"  {name:10s} {cal['vgb']:8.3f} {result['reach']['vgb']:9.3f} {trial['vgb']:9.3f}{limited} "
+        print(f"  {name:12s} {cal['vgb']:8.3f} {result['reach']['vgb']:9.3f} {trial['vgb']:9.3f}{limited} "
               f"{cal['vrf']:8.3f} {trial['vrf']:10.3f} "
-              f"{result['vds_peak']:7.3f} {result['vgd_peak']:7.3f} {result['knee']:6.3f} {cal['eta_pct']:6.1f}  "
-              f"{verdict}")
+              f"{result['vds_peak']:7.3f} {result['vgd_peak']:7.3f} {result['knee']:6.3f} {cal['eta_pct']:6.1f} "
+              f"{cal['h2_dbc']:7.1f} {cal['h3_dbc']:7.1f}  {verdict}")
     if any(result["trial"]["status"] == "below" for result in results.values()):
         print(f"  * +{TRIAL_DB:g} dB is out of reach with the gate peak inside the table, so the harmonics "
               "at the largest swing are scaled up to the full trial swing")
@@ -446,6 +628,13 @@ def print_stress(results):
         name, value = worst_corner(results, key, highest)
         print(f"  worst {label}: {value:.{3 if unit == 'V' else 1}f} {unit} at {name}")
     print()
+
+
+def print_built(built, results, core_path, inductor_path):
+    print(f"Built stage from {core_path} and {inductor_path}: M1 {built['width']:g} um, "
+          f"{built['inductance'] * 1e9:.2f} nH with Q {built['qind']:g}, Cs {built['cs'] * 1e12:.3f} pF and "
+          f"Cp {built['cp'] * 1e12:.3f} pF as drawn, gate swing and driver power from the driver bench at each corner")
+    print_stress(results)
 
 
 def write_png(path, grid, point, corner):
@@ -461,10 +650,14 @@ def write_png(path, grid, point, corner):
     figure.colorbar(filled, ax=axes, label="efficiency (%)")
     axes.contour(vgb_axis, vga_axis, grid["terms"]["conduction"].T, levels=[180.0],
                  colors="white", linestyles="dashed", linewidths=1)
-    axes.plot(point["vgb"], point["vga"], marker="x", color="red", markersize=9, mew=2, clip_on=False)
+    title = f"nfet_01v8 design map, {corner}, vRF {grid['vrf']:.2f} V, dashed 180 deg"
+    if point is None:
+        title += "\nno point meets every corner"
+    else:
+        axes.plot(point["vgb"], point["vga"], marker="x", color="red", markersize=9, mew=2, clip_on=False)
     axes.set_xlabel("VGB (V)")
     axes.set_ylabel("VGA (V)")
-    axes.set_title(f"nfet_01v8 design map, {corner}, vRF {grid['vrf']:.2f} V, dashed 180 deg", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
     temporary = path + ".part.png"
     figure.savefig(temporary, dpi=80)
@@ -476,11 +669,22 @@ def write_png(path, grid, point, corner):
     os.replace(temporary, path)
 
 
+def finite(value):
+    """The document with every NaN or infinity as null, which strict JSON readers need."""
+    if isinstance(value, dict):
+        return {key: finite(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [finite(item) for item in value]
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
+
+
 def write_json(path, document):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     temporary = path + ".part"
     with open(temporary, "w") as handle:
-        json.dump(document, handle, indent=2)
+        json.dump(finite(document), handle, indent=2, allow_nan=False)
         handle.write("\n")
     os.replace(temporary, path)
 
@@ -541,7 +745,7 @@ def parse_arguments(argv):
                         help="drain-current table in place of the ngspice sweep (vg, vd, id_per_wl)")
     parser.add_argument("--caps", action="append", metavar="[CORNER=]CSV",
                         help="capacitance table to go with --table (vg, vd, cgg/cdd/cgd/cdg_per_um)")
-    parser.add_argument("--stress-corners", default="tt,ss_cold,ff_hot,ff_cold",
+    parser.add_argument("--stress-corners", default="tt,ss_cold,ff_hot,ff_cold,ff_cold_hi18",
                         help="comma-separated corners for the stress rule")
     parser.add_argument("--vrf", type=float, help="hold the drain swing at this value instead of searching")
     parser.add_argument("--vgb-max", type=float, default=float(VGB_AXIS[-1]),
@@ -550,6 +754,8 @@ def parse_arguments(argv):
     parser.add_argument("--driver-run", action="append", metavar="CORNER=LOG",
                         help="driver bench log (p_driver_mw, vga_v) at a corner, for the map and every stress corner")
     parser.add_argument("--driver-width", type=float, help="M1 width of the driver runs, um")
+    parser.add_argument("--built-core", metavar="SPICE", help="pa_core netlist of the built stage (M1, Cs, Cp)")
+    parser.add_argument("--built-inductor", metavar="SPICE", help="inductor_q10 netlist of the built stage")
     return parser.parse_args(argv)
 
 
@@ -582,31 +788,19 @@ def run(args):
         driver = {"corner": args.corner, "width_um": args.driver_width,
                   "runs": {name: read_driver_run(path, args.driver_width) for name, path in logs.items()}}
 
+    built = None
+    if args.built_core or args.built_inductor:
+        if not (args.built_core and args.built_inductor):
+            raise DesignError("--built-core and --built-inductor go together")
+        if driver is None:
+            raise DesignError("the built stage needs the driver bench's runs (--driver-run)")
+        built = read_built_stage(args.built_core, args.built_inductor)
+
     tables = gather_tables(args, stress_names)
     design_table, design_caps = tables[args.corner]
     power = 1e-3 * 10 ** (args.pout / 10)
     vrf_choices = [args.vrf] if args.vrf is not None else [v for v in VRF_AXIS if v < args.vdd]
 
-    started = time.time()
-    point, grid, checks = search(design_table, design_caps, tables, stress_names, args.vdd, power, args.qind,
-                                 vrf_choices, vgb_axis, driver, args.corner)
-    edges = map_edges(grid, point)
-    stress = stress_check(point, tables, stress_names, False, driver)
-    pout_dbm = predicted_pout(point)
-    crest = crest_factors(point)
-
-    print_map(grid, args.corner, args)
-    print_point(point, pout_dbm, crest)
-    print_stress(stress)
-    if edges:
-        print(f"Note: the chosen point lies on the map's edge at {' and '.join(edges)}, "
-              "so a better point may lie outside the map.")
-    print(f"search: {checks} stress checks in {time.time() - started:.1f} s")
-
-    worst = {}
-    for key, _, highest, _ in WORST_FIGURES:
-        name, value = worst_corner(stress, key, highest)
-        worst[key] = {"corner": name, "value": value}
     document = {
         "source": "design map (Python over an ngspice sweep of nfet_01v8)",
         "corner": args.corner,
@@ -616,15 +810,68 @@ def run(args):
         "f0_hz": F0,
         "load_ohm": LOAD,
         "stress_corners": stress_names,
-        "map": {"vgb_v": [float(vgb_axis[0]), float(vgb_axis[-1])], "vga_v": [float(VGA_AXIS[0]), float(VGA_AXIS[-1])],
-                "step_v": 0.025, "chosen_on_edge": edges},
         "rules": {"harmonic_limit_dbc": HARMONIC_LIMIT, "mim_factors": list(MIM_FACTORS),
-                  "stress_limit_v": STRESS_LIMIT, "knee_v": KNEE, "trial_db": TRIAL_DB,
-                  "vdd_max_v": VDD_MAX, "vdd_min_v": VDD_MIN, "reach_db": REACH_DB, "vgb_reach_v": VGB_REACH,
+                  "stress_limit_v": STRESS_LIMIT, "efficiency_min_pct": EFFICIENCY_MIN, "knee_v": KNEE,
+                  "trial_db": TRIAL_DB, "vdd_max_v": VDD_MAX, "vdd_min_v": VDD_MIN, "reach_db": REACH_DB,
+                  "vgb_reach_v": VGB_REACH,
                   "driver": ({"source": "driver bench", "width_um": driver["width_um"],
                               "runs": {name: {"p_driver_mw": run["mw"], "vga_v": run["vga"]}
                                        for name, run in driver["runs"].items()}} if driver else
                              {"source": "estimate", "factor": DRIVER_FACTOR})},
+    }
+
+    # BUILT STAGE
+    if built is not None:
+        names = [args.corner] + [name for name in stress_names if name != args.corner]
+        built_results = built_check(built, tables, names, driver, power, args.vdd)
+        document["built"] = {
+            "source": f"{args.built_core} and {args.built_inductor}, drive from the driver bench",
+            "w_um": built["width"], "inductance_nh": built["inductance"] * 1e9, "qind": built["qind"],
+            "rp_ohm": built["rp"], "cs_pf": built["cs"] * 1e12, "cp_pf": built["cp"] * 1e12,
+            "stress": built_results,
+        }
+
+    # SEARCH
+    # With no passing point the map, its plot and the built stage are still written, so that
+    # make pa can show the built stage beside the whole bench, and the run fails.
+    started = time.time()
+    try:
+        point, grid, checks = search(design_table, design_caps, tables, stress_names, args.vdd, power, args.qind,
+                                     vrf_choices, vgb_axis, driver, args.corner)
+    except NoPoint as error:
+        print_map(error.grid, args.corner, args)
+        if built is not None:
+            print_built(built, built_results, args.built_core, args.built_inductor)
+        write_png(args.png, error.grid, None, args.corner)
+        if built is not None:
+            document.update(chosen=None, search_failure=str(error))
+            write_json(args.json, document)
+            print(f"wrote {args.json} with the built stage alone, and {args.png} with no point marked")
+        else:
+            print(f"wrote {args.png} with no point marked")
+        raise
+    edges = map_edges(grid, point)
+    stress = stress_check(point, tables, stress_names, False, driver)
+    pout_dbm = predicted_pout(point)
+    crest = crest_factors(point)
+
+    print_map(grid, args.corner, args)
+    print_point(point, pout_dbm, crest)
+    print_stress(stress)
+    if built is not None:
+        print_built(built, built_results, args.built_core, args.built_inductor)
+    if edges:
+        print(f"Note: the chosen point lies on the map's edge at {' and '.join(edges)}, "
+              "so a better point may lie outside the map.")
+    print(f"search: {checks} stress checks in {time.time() - started:.1f} s")
+
+    worst = {}
+    for key, _, highest, _ in WORST_FIGURES:
+        name, value = worst_corner(stress, key, highest)
+        worst[key] = {"corner": name, "value": value}
+    document.update({
+        "map": {"vgb_v": [float(vgb_axis[0]), float(vgb_axis[-1])], "vga_v": [float(VGA_AXIS[0]), float(VGA_AXIS[-1])],
+                "step_v": 0.025, "chosen_on_edge": edges},
         "chosen": {
             "vgb_v": point["vgb"], "vga_v": point["vga"], "vrf_v": point["vrf"],
             "conduction_deg": point["conduction"], "class": operating_class(point["conduction"]),
@@ -640,7 +887,7 @@ def run(args):
         },
         "stress": stress,
         "worst": worst,
-    }
+    })
     write_png(args.png, grid, point, args.corner)
     write_json(args.json, document)
     print(f"wrote {args.json} and {args.png}")

@@ -13,10 +13,15 @@ from nfet_sweep import axis  # noqa: E402
 THRESHOLD = 0.4  # V, on every grid below so the kink falls on a node
 TRANSCONDUCTANCE = 4e-5  # A/V per W/L
 SQUARE_LAW = 5e-5  # A/V^2 per W/L
+LEAKAGE = 1.5e-5  # A per W/L, enough to keep every point of the map below 22 %
 
 
 def linear(vg, vd, gain=TRANSCONDUCTANCE):
     return gain * np.maximum(vg - THRESHOLD, 0.0)
+
+
+def leaky(vg, vd):
+    return linear(vg, vd) + LEAKAGE
 
 
 def square(vg, vd):
@@ -53,6 +58,7 @@ def write_cases(folder):
     write_grid(path("strong"), *current_grid(linear, 0.05, 0.4, gain=2 * TRANSCONDUCTANCE))
     write_grid(path("square"), *current_grid(square, 0.01, 1.2))
     write_grid(path("triode"), *current_grid(triode, 0.05, 0.2))
+    write_grid(path("leaky"), *current_grid(leaky, 0.05, 0.4))
     write_grid(path("caps"), *capacitance_grid())
 
     # GARBLED TABLES

@@ -23,8 +23,9 @@ MIM_SPREAD = 0.115  # sw_cap_mim_ca of the kit's cap high and cap low corners
 CORNERS = {
     "tt": Corner("tt", "tt", 27.0, 1.00, "nom", "nom", 1.0),
     "ss_cold": Corner("ss_cold", "ss", -20.0, 0.95, "high", "high", 1 + MIM_SPREAD),
-    "ff_hot": Corner("ff_hot", "ff", 85.0, 1.05, "low", "low", 1 - MIM_SPREAD),
+    "ff_hot": Corner("ff_hot", "ff", 85.0, 1.05, "high", "high", 1 + MIM_SPREAD),
     "ff_cold": Corner("ff_cold", "ff", -20.0, 1.05, "high", "high", 1 + MIM_SPREAD),
+    "ff_cold_hi18": Corner("ff_cold_hi18", "ff", -20.0, 1.05, "low", "low", 1 - MIM_SPREAD),
     # weakest crossing of the specification's ranges, where the reach rule binds
     "ss_hot_low": Corner("ss_hot_low", "ss", 85.0, 0.95, "high", "high", 1 + MIM_SPREAD),
 }

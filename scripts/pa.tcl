@@ -33,37 +33,52 @@ if {![string is double -strict $temp]} {
 # CORNER NAME
 # A process letter picks the locked corner with that process nearest in temperature.
 switch -- $corner {
-    tt - ss_cold - ff_hot - ff_cold {set signoff_corner $corner}
+    tt - ss_cold - ff_hot - ff_cold - ff_cold_hi18 {set signoff_corner $corner}
     ss {set signoff_corner ss_cold}
     ff {set signoff_corner [expr {$temp < 30 ? "ff_cold" : "ff_hot"}]}
-    default {fail "unknown corner '$corner' (tt, ss, ff, ss_cold, ff_hot, ff_cold)"}
+    default {fail "unknown corner '$corner' (tt, ss, ff, ss_cold, ff_hot, ff_cold, ff_cold_hi18)"}
 }
 
 # DESIGN MAP
-# The built design is the tt map's chosen point, so its prediction at each corner is read from there.
+# Both predictions come from the tt map: its own chosen point, and the built stage with the
+# driver bench's drive, each at this corner's calibrated bias. When the map finds no point that
+# meets its rules it still writes the built stage, and the bench runs on.
 set map_json build/designmap/tt.json
-if {[catch {exec make -s designmap CORNER=tt >@ stdout 2>@ stderr} error]} {
-    fail "design map failed: $error"
-}
+file delete -force $map_json
+set map_failed [catch {exec make -s designmap CORNER=tt >@ stdout 2>@ stderr} error]
 if {![file exists $map_json]} {
-    fail "design map wrote no $map_json"
+    fail "design map failed: $error"
 }
 set handle [open $map_json]
 set map [json::json2dict [read $handle]]
 close $handle
-if {![dict exists $map stress $signoff_corner cal]} {
-    fail "design map has no calibrated point at $signoff_corner"
+if {$map_failed && ![dict exists $map search_failure]} {
+    fail "design map failed: $error"
 }
-set predicted_at [dict get $map stress $signoff_corner cal]
-set predicted [dict create \
-    pout_dbm [dict get $predicted_at pout_dbm] \
-    eta_pct [dict get $predicted_at eta_pct] \
-    vds_peak [dict get $predicted_at vds_peak] \
-    vgd_peak [dict get $predicted_at vgd_peak]]
-if {$signoff_corner eq "tt"} {
-    dict set predicted h2_dbc [dict get $map chosen h2_dbc]
-    dict set predicted h3_dbc [dict get $map chosen h3_dbc]
+
+proc prediction {results corner} {
+    if {![dict exists $results $corner cal]} {
+        fail "design map has no calibrated point at $corner"
+    }
+    set cal [dict get $results $corner cal]
+    set values [dict create]
+    foreach key {pout_dbm eta_pct vds_peak vgd_peak h2_dbc h3_dbc} {
+        if {[dict exists $cal $key]} {dict set values $key [dict get $cal $key]}
+    }
+    return $values
 }
+
+set predictions {}
+if {[dict exists $map search_failure]} {
+    puts "make pa: the design map has no chosen point, so only the built stage is predicted"
+    lappend predictions "design map" [dict create]
+} else {
+    lappend predictions "design map" [prediction [dict get $map stress] $signoff_corner]
+}
+if {![dict exists $map built]} {
+    fail "design map wrote no built stage in $map_json"
+}
+lappend predictions "built stage" [prediction [dict get $map built stress] $signoff_corner]
 
 # WHOLE BENCH
 # With --layout the bench runs twice: as the configuration gives pa_core (its extraction once
@@ -152,19 +167,33 @@ set line [format "%-22s" "figure at $signoff_corner, ${temp} C"]
 foreach {name measured} $columns {
     append line [format " %14s" $name]
 }
-puts "$line [format %14s {design map}]  unit"
+foreach {name predicted} $predictions {
+    append line [format " %14s" $name]
+}
+puts "$line  unit"
 foreach {row label key unit} $rows {
     set line [format "%-22s" $label]
     foreach {name measured} $columns {
         set value [expr {[dict exists $measured $row] ? [lindex [dict get $measured $row] 0] : "not run"}]
         append line [format " %14s" $value]
     }
-    set prediction [expr {$key ne "" && [dict exists $predicted $key] ? [format %.2f [dict get $predicted $key]] : "-"}]
-    puts "$line [format %14s $prediction]  $unit"
+    foreach {name predicted} $predictions {
+        set value -
+        if {$key ne "" && [dict exists $predicted $key] && [string is double -strict [dict get $predicted $key]]} {
+            set number [dict get $predicted $key]
+            set value [format %.2f [expr {abs($number) < 0.005 ? 0.0 : $number}]]
+        }
+        append line [format " %14s" $value]
+    }
+    puts "$line  $unit"
 }
 puts ""
 puts "The extracted column simulates pa_core as Magic extracted it from build/layout/pa_core.gds"
 puts "(devices and wiring capacitance); every other block, and any column named schematic, is"
-puts "transistor-level schematic in ngspice. The design map column is the tt map's prediction for"
-puts "its own chosen point at this corner's calibrated bias (sine gate drive, driver power and gate"
-puts "swing from the driver bench at each corner), which is not exactly the built stage."
+puts "transistor-level schematic in ngspice. The last two columns are the tt design map's model at"
+puts "this corner's calibrated bias, with a sine gate drive and the driver bench's gate swing and"
+puts "power at this corner: the design map column for the map's own chosen point, the built stage"
+puts "column for M1, Cs and Cp of spice/pa_core.spice with the inductor of spice/inductor_q10.spice."
+if {[dict exists $map search_failure]} {
+    puts "Design map: [dict get $map search_failure]"
+}

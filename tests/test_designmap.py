@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -283,3 +284,133 @@ def test_bad_driver_run_fails(tmp_path, options, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "point.json").exists()
+
+
+# EFFICIENCY AT EVERY CORNER
+def test_no_point_reaches_the_efficiency_budget(tmp_path):
+    result = run_map(tmp_path, "--table", case("leaky"), "--caps", case("caps"), "--stress-corners", "tt")
+    assert result.returncode == 1
+    assert "no point of the map reaches the 22 % efficiency budget at tt" in result.stderr
+    assert "Design map at tt" in result.stdout
+    assert not (tmp_path / "point.json").exists()
+    assert 0 < (tmp_path / "eta.png").stat().st_size < 100_000
+
+
+def test_efficiency_must_hold_at_every_corner(tmp_path):
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"),
+                     "--table", f"ss_cold={case('leaky')}", "--caps", f"ss_cold={case('caps')}",
+                     "--stress-corners", "tt,ss_cold", "--vrf", "0.6")
+    assert result.returncode == 1
+    assert "holds 22 % efficiency and the stress rule at every corner" in result.stderr
+    assert re.search(r"falls to 1\d\.\d % at ss_cold", result.stderr)
+    assert not (tmp_path / "point.json").exists()
+
+
+@pytest.mark.parametrize("p_driver_mw, passes", [(0.6, True), (6.0, False)])
+def test_corner_fails_below_the_efficiency_budget(tmp_path, p_driver_mw, passes):
+    log = tmp_path / "driver.log"
+    log.write_text(f"p_driver_mw = {p_driver_mw}\nvga_v = 0.4\n")
+    driver = {"corner": "tt", "runs": {"tt": designmap.read_driver_run(str(log), 40.0)}}
+    caps = load_grid(case("caps"), designmap.CAP_COLUMNS)
+    point = {"vgb": 0.45, "vga": 0.4, "vdd": 1.0, "vrf": 0.6, "width": 40.0, "w_over_l": 40 / 0.15,
+             "inductance": 3.75e-9, "rp": 577.0, "cs": 1.6e-12, "cp": 2.0e-12, "power": 1e-3}
+    result = designmap.corner_stress(point, designmap.CORNERS["tt"], table("linear"), caps, driver)
+    below = [failure for failure in result["failures"] if failure.startswith("efficiency")]
+    assert (result["eta_pct"] >= 22.0) is passes
+    assert bool(below) is not passes
+
+
+# BUILT STAGE
+def test_built_stage_is_read_from_the_netlists():
+    built = designmap.read_built_stage(os.path.join(CASES, "designmap_core.spice"),
+                                       os.path.join(CASES, "designmap_inductor.spice"))
+    assert built["width"] == pytest.approx(40.0)
+    assert built["cs"] == pytest.approx(2e-15 * (20 * 25 + 10 * 10))
+    assert built["cp"] == pytest.approx(2e-15 * 30 * 20)
+    assert built["inductance"] == pytest.approx(2.5e-9)
+    assert built["rp"] == pytest.approx(8 * OMEGA * 2.5e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XCS1 rf_out drain", "XCS1 rf_out gate", None),
+    ("XCP rf_out vss", "XCP rf_out vdd_pa", "no MIM capacitor from rf_out to vss"),
+    ("XM1 drain", "XM1 gate", "no output device on drain"),
+    ("w=29.85", "w=2x9", "is not a number"),
+    (".ends pa_core", "", "no complete subcircuit pa_core"),
+])
+def test_garbled_built_netlist_fails(tmp_path, old, new, message):
+    with open(os.path.join(CASES, "designmap_core.spice")) as handle:
+        text = handle.read()
+    core = tmp_path / "core.spice"
+    core.write_text(text.replace(old, new))
+    inductor = os.path.join(CASES, "designmap_inductor.spice")
+    if message is None:
+        built = designmap.read_built_stage(str(core), inductor)
+        assert built["cs"] == pytest.approx(2e-15 * 10 * 10)
+        return
+    with pytest.raises(designmap.DesignError, match=message):
+        designmap.read_built_stage(str(core), inductor)
+
+
+def test_built_stage_needs_its_inductance(tmp_path):
+    inductor = tmp_path / "inductor.spice"
+    inductor.write_text(".subckt inductor_q10 a b\n.param qind=10\nL1 a b 1n\n.ends inductor_q10\n")
+    with pytest.raises(designmap.DesignError, match="no .param lind"):
+        designmap.read_built_stage(os.path.join(CASES, "designmap_core.spice"), str(inductor))
+
+
+def test_built_stage_at_the_maps_own_point_predicts_what_the_map_does(tmp_path):
+    base = ["--table", case("linear"), "--caps", case("caps"), "--stress-corners", "tt", "--vrf", "0.6",
+            "--driver-width", "40"]
+    first = run_map(tmp_path, *base, "--driver-run", f"tt={os.path.join(CASES, 'driver_run.log')}")
+    assert first.returncode == 0, first.stderr
+    chosen = json.loads((tmp_path / "point.json").read_text())["chosen"]
+
+    # The driver log gives the chosen swing, so the map and the built stage share one gate drive.
+    log = tmp_path / "driver.log"
+    log.write_text(f"p_driver_mw = 0.6\nvga_v = {chosen['vga_v']:.9f}\n")
+    core = tmp_path / "core.spice"
+    sides = {name: math.sqrt(chosen[f"{name}_pf"] * 1e-12 / 2e-15) - 0.15 for name in ("cs", "cp")}
+    core.write_text(".subckt pa_core drv ibias drain rf_out vdd_pa vss\n"
+                    f"XM1 drain gate vss vss sky130_fd_pr__nfet_01v8 w={chosen['w_um']:.9f} l=0.15\n"
+                    f"XCS rf_out drain sky130_fd_pr__cap_mim_m3_1 w={sides['cs']:.9f} l={sides['cs']:.9f}\n"
+                    f"XCP rf_out vss sky130_fd_pr__cap_mim_m3_1 w={sides['cp']:.9f} l={sides['cp']:.9f}\n"
+                    ".ends pa_core\n")
+    inductor = tmp_path / "inductor.spice"
+    inductor.write_text(f".subckt inductor_q10 a b\n.param lind={chosen['inductance_nh']:.9f}n qind=10\n"
+                        ".ends inductor_q10\n")
+    second = run_map(tmp_path, *base, "--driver-run", f"tt={log}", "--built-core", str(core),
+                     "--built-inductor", str(inductor))
+    assert second.returncode == 0, second.stderr
+    document = json.loads((tmp_path / "point.json").read_text())
+    assert document["chosen"]["vgb_v"] == pytest.approx(chosen["vgb_v"])
+    built = document["built"]["stress"]["tt"]["cal"]
+    assert built["eta_pct"] == pytest.approx(chosen["eta_pct"], abs=0.1)
+    assert built["vgb"] == pytest.approx(chosen["vgb_v"], abs=0.005)
+    assert built["pout_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert "Built stage from" in second.stdout
+
+
+def test_built_stage_is_written_when_no_point_passes(tmp_path):
+    result = run_map(tmp_path, "--table", case("leaky"), "--caps", case("caps"), "--stress-corners", "tt",
+                     "--driver-run", f"tt={os.path.join(CASES, 'driver_run.log')}", "--driver-width", "40",
+                     "--built-core", os.path.join(CASES, "designmap_core.spice"),
+                     "--built-inductor", os.path.join(CASES, "designmap_inductor.spice"))
+    assert result.returncode == 1
+    assert "efficiency budget" in result.stderr
+    document = json.loads((tmp_path / "point.json").read_text())
+    assert document["chosen"] is None
+    assert "efficiency budget" in document["search_failure"]
+    assert document["built"]["stress"]["tt"]["cal"]["eta_pct"] < 22.0
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--built-core", os.path.join(CASES, "designmap_core.spice")), "go together"),
+    (("--built-core", os.path.join(CASES, "designmap_core.spice"),
+      "--built-inductor", os.path.join(CASES, "designmap_inductor.spice")), "needs the driver bench"),
+])
+def test_built_stage_options_fail_alone(tmp_path, options, message):
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"), "--stress-corners", "tt",
+                     "--vrf", "0.6", *options)
+    assert result.returncode != 0
+    assert message in result.stderr
