@@ -41,5 +41,27 @@ echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"
 let p18 = currents[31]*{vdd18}*1e3
 echo "dac_power_mw = $&p18"
+
+* STRAIGHT-LINE FIT, CODES 8 TO 30
+let count = 23
+let sum_code = 0
+let sum_gate = 0
+let sum_code2 = 0
+let sum_product = 0
+let k = 8
+while k < 31
+  let sum_code = sum_code + k
+  let sum_gate = sum_gate + gates[k]
+  let sum_code2 = sum_code2 + k*k
+  let sum_product = sum_product + k*gates[k]
+  let k = k + 1
+end
+let slope = (count*sum_product - sum_code*sum_gate) / (count*sum_code2 - sum_code*sum_code)
+let fit_step_mv = 1000*slope
+let fit_offset_v = (sum_gate - slope*sum_code) / count
+let vgb12 = gates[12]
+echo "fit_step_mv = $&fit_step_mv"
+echo "fit_offset_v = $&fit_offset_v"
+echo "vgb_code12_v = $&vgb12"
 .endc
 .end
