@@ -11,14 +11,15 @@ Vdd18 vdd18 0 {vdd18}
 Vlogic vlogic 0 {vdd18}
 
 * INPUTS
-* Each input sees the detector's output filter (20 kohm and 0.1 pF). With swing at 1 the
-* differential input changes sign at 100 ns, so that a rising and a falling output are both timed.
+* Each input sees the detector's load and output resistors (36 kohm) and a short wire. With swing
+* at 1 the differential input changes sign at 100 ns, so that a rising and a falling output are
+* both timed.
 Vinp inp_src 0 pulse({vcm+dv/2} {vcm+dv/2-swing*dv} 100n 1n 1n 99n 200n)
 Vinn inn_src 0 pulse({vcm-dv/2} {vcm-dv/2+swing*dv} 100n 1n 1n 99n 200n)
-Rinp inp_src inp 20k
-Rinn inn_src inn 20k
-Cinp inp 0 0.1p
-Cinn inn 0 0.1p
+Rinp inp_src inp 36k
+Rinn inn_src inn 36k
+Cinp inp 0 5f
+Cinn inn 0 5f
 
 * CLOCK
 * The system clock falls at 50 ns and every 100 ns after, and the comparator decides there.

@@ -16,8 +16,10 @@ let failed = 0
 let trip = target
 let decision = 0
 let phase = 0
-let slope_up = 0
-let slope_down = 0
+let slope_mv_per_db = 0
+let settle_worst_db = 0
+let overload_recovery_db = 0
+let step_size = 0
 
 * TRIP POINT
 * Case 0 is a pure sine. Cases 1 to 4 add a -22 dBc second harmonic and cases 5 to 8 a -22 dBc
@@ -82,48 +84,61 @@ alterparam h2_dbc = -300
 alterparam h3_dbc = -300
 
 * SETTLING
-* The amplitude steps at 200 ns, a clock rising edge, and ends at the trip amplitude. The difference
-* det - rep, which the comparator sees, 45 ns later is compared with its value four clock periods
-* on, at the same clock phase. The 2 dB steps also give the slope, which converts it into decibels.
-foreach size 2 6
-  foreach direction 1 -1
-    let step_size = $size * $direction
-    let start_amplitude = trip * 10^(-step_size / 20)
-    alterparam amp = $&start_amplitude
-    alterparam step_db = $&step_size
-    reset
-    tran 10p 650n 0 10p
-    let difference = v(det) - v(rep)
-    let start = 195n - period
-    let stop = 195n
-    meas tran before avg difference from=$&start to=$&stop
-    let start = 245n
-    let stop = start + period
-    meas tran settling avg difference from=$&start to=$&stop
-    let start = 645n
-    let stop = start + period
-    meas tran settled avg difference from=$&start to=$&stop
-    let error_mv = 1000 * (settling - settled)
-    if $size = 2
-      if $direction = 1
-        let slope_up = 1000 * (settled - before) / 2
-        echo "settle_up_2db_mv = $&error_mv"
-      else
-        let slope_down = 1000 * (before - settled) / 2
-        echo "settle_down_2db_mv = $&error_mv"
-      end
-    else
-      if $direction = 1
-        echo "settle_up_6db_mv = $&error_mv"
-      else
-        echo "settle_down_6db_mv = $&error_mv"
-      end
-    end
+* The amplitude steps at 200 ns, a clock rising edge, by the sizes that the search takes, and ends
+* at the trip amplitude. det - rep at the decision 50 ns later is compared with its value four
+* clock periods on, at the same clock phase, and converted into decibels with the slope that the
+* 1 dB steps give. The 6 dB step down is the overload case.
+let case = 0
+foreach name settle_up_1db_db settle_down_1db_db settle_up_0p5db_db settle_down_0p5db_db settle_up_2db_db settle_down_2db_db settle_up_4db_db settle_down_4db_db settle_up_6db_db settle_down_6db_db
+  let step_size = 1
+  if case > 1
+    let step_size = 0.5
   end
+  if case > 3
+    let step_size = 2
+  end
+  if case > 5
+    let step_size = 4
+  end
+  if case > 7
+    let step_size = 6
+  end
+  if case % 2 = 1
+    let step_size = -step_size
+  end
+  let start_amplitude = trip * 10^(-step_size / 20)
+  alterparam amp = $&start_amplitude
+  alterparam step_db = $&step_size
+  destroy all
+  reset
+  tran 10p 650n 0 10p
+  let difference = v(det) - v(rep)
+  let start = 200n - period
+  meas tran before avg difference from=$&start to=200n
+  let start = 250n - period
+  meas tran settling avg difference from=$&start to=250n
+  let start = 650n - period
+  meas tran settled avg difference from=$&start to=650n
+  if case = 0
+    let slope_mv_per_db = 1000 * (settled - before) / step_size
+  end
+  if case = 1
+    let slope_mv_per_db = (slope_mv_per_db + 1000 * (settled - before) / step_size) / 2
+  end
+  let error_db = 1000 * (settling - settled) / abs(slope_mv_per_db)
+  if case < 8 and abs(error_db) > settle_worst_db
+    let settle_worst_db = abs(error_db)
+  end
+  if case = 9
+    let overload_recovery_db = error_db
+  end
+  echo "$name = $&error_db"
+  let case = case + 1
 end
 alterparam step_db = 0
-let slope_mv_per_db = (slope_up + slope_down) / 2
 echo "slope_mv_per_db = $&slope_mv_per_db"
+echo "settle_worst_db = $&settle_worst_db"
+echo "overload_recovery_db = $&overload_recovery_db"
 
 * KICKBACK, POWER AND INPUT CAPACITANCE
 alterparam amp = $&trip

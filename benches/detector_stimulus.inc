@@ -1,5 +1,5 @@
-* 0 dBm into 50 ohm plus half of a 0.25 dB code step
-.param target_amp = {0.3162 * pow(10, 0.125 / 20)}
+* 0 dBm into 50 ohm plus half of the strongest corner's code step (0.37 dB at ff_cold_hi18)
+.param target_amp = {0.3162 * pow(10, 0.185 / 20)}
 
 .param amp = {target_amp}
 .param h2_dbc = -300

@@ -1,10 +1,11 @@
 .subckt bias_dac code4 code3 code2 code1 code0 en vref ibias vdd18 vss
 * REFERENCE
 * unit current (vref - VGS)/R_ref, so the code step does not follow vdd18
-XMREF pg vref sref vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=7.58 ps=15.16
-* two units of 2 uA; res_high_po at R_B's width so the step ratio cancels the resistor corner
-XRREF sref ren vss sky130_fd_pr__res_high_po w=1.41 l=621.05
-XMEN ren en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREF pg vref sref vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.325 pd=60.32 ps=64.09
+* sixteen units of 2 uA, so that the mirror gate slews to its bias within about 200 ns of en;
+* res_high_po at R_B's width so the step ratio cancels the resistor corner
+XRREF sref ren vss sky130_fd_pr__res_high_po w=1.41 l=77.6
+XMEN ren en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * pulls the mirror gate to the rail while disabled
 XPOFF pg en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -15,6 +16,20 @@ XPOFF pg en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * The 32 um2 area also keeps the gate bias mismatch rows in hand.
 XPD1 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPD2 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD3 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD4 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD5 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD6 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD7 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD8 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD9 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD10 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD11 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD12 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD13 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD14 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD15 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD16 pg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIT 0, 1 unit(s)
 * lvt steering pair, wide as its bit's current, so it drops tens of mV rather than the unit's headroom

@@ -21,9 +21,9 @@ XM1 drain gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 p
 * less the 96 fF that the layout adds from drain to rf_out
 XCS1 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.33 l=22.33
 XCS2 rf_out drain sky130_fd_pr__cap_mim_m3_1 w=22.33 l=22.33
-* 1.82 pF less about 0.12 pF of detector input and output wiring, and the 89 fF that the
+* 1.82 pF less about 0.22 pF of detector input and output wiring, and the 89 fF that the
 * layout adds from rf_out to vss
-XCP rf_out vss sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+XCP rf_out vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25
 
 * GATE BIAS
 * R_F isolates the DAC's output capacitance from the RF gate; 3 kohm leaves the DAC 0.2 V at code 31, ss_cold
