@@ -389,3 +389,136 @@ Supply and temperature sweep
   bench first asserted that every trip near the target was in reach and counted that as a
   failure. It now takes the expected result from the model's curve, inside or beyond reach,
   and keeps the case.
+
+Five corners and the 1.8 V rail
+-------------------------------
+
+The figures in this section are from runs on this tree in ngspice 45. Unless an entry says
+otherwise, pa_core is its capacitance extraction and every other block is schematic.
+
+- **The DAC's step followed vdd18.** At tt and −20 °C the straight-line fit of the gate bias
+  over codes 8 to 30 (``dac`` bench) gave 17.70 mV a code at vdd18 1.62 V and 19.38 mV at
+  1.98 V (+9.5 %), and +10.7 % at 85 °C. Cause: at code 31 and 1.62 V the unit sources had
+  only 0.22 V across them against the diode's 0.77 V, because the pfet_01v8 steering switch
+  (1 µm, L 0.15 µm) dropped 0.16 V more on top of ibias. The units ran near their knee and
+  followed the rail through their output resistance. Fix: lvt steering pairs at L 0.35 µm, as
+  wide as their bit's current needs (1, 1, 2, 4 and 8 µm), and lvt units and mirror diode at
+  W 8 µm and L 4 µm, which lowers VSG and the knee and halves the channel-length modulation.
+  Eight unit sizes were compared on the dac bench at tt (lvt switches alone +4.6 %, 4/4 µm
+  +2.7 %, 4/2 µm +3.9 %, 8/4 µm +2.3 %, 2/4 µm +4.1 %, 8/8 µm +1.5 %, 8/4 µm with switches
+  twice as wide +2.2 %, 12/6 µm +1.6 %, all at −20 °C). 8/4 µm is the smallest inside
+  ±3 % with margin. The step now moves +2.3 % from 1.62 to 1.98 V at both −20 and 85 °C, and
+  the offset (the fitted line at code 0) −0.2 and −0.6 %. The gate bias at code 12 moves
+  4.0 and 3.8 mV. At the CI corners the step grew 2.8 % at tt, 8.3 % at ss_cold, 6.7 % at
+  ff_hot, 5.4 % at ff_cold and 1.1 % at ff_cold_hi18, because the units no longer lose current
+  at 1.62 V. ``bias_mc`` at tt gives 0.158 and 0.335 codes σ at codes 10 and 27 (0.251 and
+  0.601 before), and the DAC draws at most 0.130 mW from vdd18 (ff_cold_hi18, code 31).
+- **The driver's enable set its strength from vdd18 (three attempts, not fixed).** en reaches
+  the gate of the 72 µm stack nfet of the driver's first stage at the vdd18 level. On the pa
+  bench at tt, −20 °C, code 12 (original driver, original DAC) vdd18 1.62 and 1.98 V gave
+  −0.409 and +0.069 dBm, H2 −20.80 and −18.76 dBc, and 24.44 and 27.23 %.
+
+  1. An inverter pair on vdd_pa inside pa_driver shifts en down to vdd_pa for the stack nfet,
+     widened to 144 µm because its gate now sits at 0.95 V at ss_cold. The driver bench gate
+     swing at ss_cold fell to 0.373 V against 0.380 V, so it was dropped.
+  2. The same with the stack nfet at 216 µm: 0.379 V at ss_cold, but the pa pair still gave
+     −0.445 and +0.003 dBm and H2 −21.58 and −19.14 dBc. A diagnostic run showed that the
+     feedback switch XSW, still on the vdd18-level en, carries the dependence (gate swing 0.515
+     and 0.504 V at 1.62 and 1.98 V, against 0.521 V at both with XSW on vdd_pa level).
+  3. As 2, with XSW (lvt) and the hold-high pfet also on the shifted enable. The pa pair now
+     agrees (−1.070 and −0.969 dBm, 0.101 dB apart; H2 −23.68 and −23.74 dBc), and the
+     driver's power is at or below the original at every corner. But XSW conducts unevenly over
+     the carrier swing at x, so x's mean rose from 0.454 to 0.495 V and the duty at drv fell:
+     the pa bench at tt, code 16, fell from 26.6 % and +0.28 dBm to 22.5 % and −0.31 dBm, and
+     ff_hot near 0 dBm from about 20.9 to 19.3 %. That is weaker than the built design, so it
+     was not kept.
+
+  The driver is therefore unchanged. With the new DAC the pa pair gives −0.413 and +0.009 dBm
+  (0.42 dB apart) and H2 −21.37 and −19.03 dBc (2.3 dB apart), against 0.1 and 0.5 dB asked
+  (open, listed). The lever that remains is to keep attempt 3's shifted enable and move XSW
+  out of the carrier's swing, at the middle of a split feedback resistor where x and drv nearly
+  cancel, then retrim the 150 kΩ to bring x's mean back to 0.454 V.
+- **The larger DAC did not start within the search's first step.** The first five-corner
+  whole run after the DAC change landed at codes 28, 16 (clipped), 28, 24 and 16, at up to
+  +3 dBm. A copy of the whole deck that saved the detector nodes showed almost no carrier at
+  the detector until 600 ns, and a DAC start-up deck (code 16, en at 20 ns) showed the gate
+  within 5 mV of its value only after 1.04 µs at tt and 1.12 µs at ss_cold. Cause: the 33 unit
+  sources of 32 µm² hang about 7 pF on the mirror gate, which the two-unit reference (3.5 µA)
+  had to slew by VSG from the rail, where it is held while disabled. Fix: sixteen reference
+  units (28 µA at tt), with the follower eight times wider and R_ref an eighth as long, so the
+  unit current is unchanged. The gate is then within 5 mV 200 ns after en at tt and 237 ns at
+  ss_cold, ahead of the first decision 340 ns after en. The reference adds about 45 µW from
+  vdd18, and the fitted step at tt is 20.56 mV (20.77 mV with the slow reference).
+
+Detector and comparator
+-----------------------
+
+The figures are from the ``detector`` and ``detector_mc`` benches (schematic, these blocks are
+not drawn), with the trip at +0.20 dB unless an entry says otherwise.
+
+- **The threshold spread used the whole of its budget.** ``detector_mc`` gave σ 0.151 dB at tt,
+  split by sample runs into 0.117 dB from the detector and 0.104 dB (3.2 mV) from the
+  comparator. Three attempts, all kept:
+
+  1. Squarers at 2.25 times their area (W 3 µm, L 6 µm), the StrongARM input pair at 32/1 µm
+     and its latch at 4/0.3 µm. The comparator fell from 3.52 to 1.26 mV σ, the detector to
+     0.090 dB, but the slope fell to 23 mV/dB with the smaller load, about 0.105 dB in all.
+  2. mid 60 mV lower and the load back to 135 µm: slope 29.5 mV/dB, detector part 0.072 dB.
+  3. Coupling at 2.25 pF (two MIM squares of 23.7 µm) with δ retuned: σ 0.092 dB (40 samples).
+
+- **The trip follows the MIM corner (three attempts, not fixed).** The squarers' gate
+  capacitance divides the carrier against the coupling capacitors, and the larger squarers make
+  the ratio larger, so cap high lowers the trip and cap low raises it. With −22 dBc of H2 or H3
+  at four phases the trip lies within −0.162 dB (ff_hot, H3 at 270°) and +0.186 dB
+  (ff_cold_hi18) of its target, against ±0.06 dB. 3.36 pF of coupling narrowed the pure-sine
+  spread to 0.14 dB but left about ±0.1 dB with harmonics at ff_hot and ff_cold, because the
+  larger capacitor is still charging when the bench decides 150 ns after the carrier starts.
+  2.25 pF was kept (open, listed).
+- **The detector recovered slowly from a step down.** At 1.62 V a power above the trip pushed
+  the cascode and squarers into triode, and the 1 pF at each squarer drain had to recharge. At
+  ff_cold a 4 dB step down read −0.156 dB and a 6 dB step −1.68 dB at the decision. Fixes, each
+  kept: lvt clamps from the load's top to each drain, gated 0.93 of the rail, which take the
+  excess current above about +1.5 dB (−0.065 and −0.103 dB), the reference string at two thirds
+  of its impedance and 5 kΩ output resistors, since mid drifted after each step (−0.044 and
+  −0.068 dB), and no output capacitors, the comparator's gates being enough filter (−0.020 and
+  −0.037 dB). Every search step now reads within 0.030 dB of its settled level at every CI
+  corner, and a 6 dB step down within 0.023 to 0.057 dB, 0.007 dB outside the budget at
+  ff_hot (listed).
+- **The detector loads rf_out more.** Its effective input capacitance rose from 87.5 to
+  186.6 fF at tt, and its parallel resistance fell from 3.43 to 2.07 kΩ. Cp was reduced by the
+  same 0.1 pF (28.12 to 27.25 µm a side) so that the network keeps its tuning. Start-up after
+  en is slower (−0.42 mV at tt and −2.52 mV at ff_hot 245 ns after en, about 0.1 dB at ff_hot,
+  against −0.07 and −0.74 mV before), because the coupling capacitors take longer to settle,
+  and the detector draws 1.55 nA with en low (0.31 nA before), almost all of it from vref.
+- **The trip moved to half the strongest corner's step.** The five-corner whole run (extracted
+  core) lands ff_cold_hi18 at code 9 with a 0.369 dB step, so the trip was moved from +0.20 to
+  +0.185 dB by shortening both delta resistors from 54.3 to 54.16 µm (0.46 µm moves it by
+  0.05 dB).
+
+Design map and make targets
+---------------------------
+
+- **make pa stopped at once on a fresh clone.** The map reads driver runs that simulate the
+  extracted core, nothing drew build/layout/pa_core.gds, and the Makefile sent signoff's message
+  to /dev/null. The GDS is now a file target drawn in a fresh folder and moved into place when
+  complete, redrawn only when its script or the schematic is newer, and every simulating target
+  depends on it. A fresh clone with an empty HOME then ran ``make pa`` to its table (14 min 44 s
+  on three cores).
+- **The built stage is not the map's optimum.** At tt the map's model predicts 25.25 % for the
+  built stage (40 µm, 3.75 nH, Cs 2.02 pF and Cp 1.60 pF as drawn, the driver bench's gate swing
+  and power), against 25.40 % on the whole bench (extracted core, code 16). Without the
+  efficiency rule the map's own optimum at tt is 52.7 µm with 2.12 nH and 20.8 %. Device
+  efficiency is near 44 % in both, and the gap lies in the network and the driver. The map takes
+  the largest inductance whose network holds H2 and H3 at −22 dBc at cap low, typical and high
+  with a sine gate drive, 2.12 nH at its point (network efficiency 64.5 %), while 3.75 nH gives
+  about 76 %. Its sine-drive model puts the built network's H2 at −18.9 dBc at tt, which its
+  rule rejects, while the whole bench measures −20.7 dBc. It also charges the driver per µm of
+  M1, 1.30 mW at 52.7 µm against 0.99 mW for the built 40 µm. Away from tt the built-stage
+  prediction runs high (24.9 % at ff_cold against 20.7 % on the whole bench), so it agrees within
+  2 points at tt only.
+- **The map held stress and harmonics at every corner but not efficiency.** Every corner it
+  checks must now reach 22 %. With the five CI corners the tt map finds no such point: of the
+  3010 points with 22 % at tt, 360 fail on efficiency alone and 2650 on stress or reach, and the
+  best of the first group (VGB 0.975 V, VGA 0.375 V, 25.8 % at tt) falls to 21.6 % at ff_hot.
+  ``make designmap CORNER=tt`` says so and fails, and ``make pa`` prints the built stage alone.
+  The map designed at ss_cold passes (34.6 µm, 4.38 nH, 24.0 % at ff_hot).

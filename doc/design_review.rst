@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
-added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8. Each finding below keeps its failing case, its severity, the fix, and
+added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8, and a
+review of the built design on the extracted core added E1 to E9. Each finding below keeps its failing case, its severity, the fix, and
 the test or run that covers it, with its status in this tree. Each figure says whether it comes
 from the schematic or from the extracted core (pa_core extracted, every other block schematic),
 both in ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
@@ -182,3 +183,101 @@ built yet. Every open item is on ``signoff/pending``.
      - ``dac`` bench (step 20.3 mV at tt) and ``bias_mc`` (0.28 and 0.64 codes σ), met.
        ``signoff/pa_core.toml`` passes DRC and LVS on the drawn core.
 
+   * - E1
+     - The landings spread over 16 to 20 codes (ff_cold at code 9 with 0.41 dB a code, ss_cold
+       at 25 with 0.18 dB), because the code sets a gate voltage while the power also follows
+       the drive, whose gate swing follows the corner.
+     - high
+     - A code whose effect on the power depends much less on the corner. Not built yet.
+     - Landings of the five corners, the crossings and ``make sweep`` within 12 codes and inside
+       8 to 30 with 3σ room, and the step at each CI corner's landing at most 0.25 dB (open). On
+       this tree the five CI corners land at codes @CODES@ (``whole``, extracted core), and the
+       step at ff_cold_hi18's landing is @STEP18@ dB.
+   * - E2
+     - en reaches the gate of the driver's 72 µm stack nfet at the vdd18 level, so the driver's
+       strength follows vdd18. At tt, 1.0 V, −20 °C the whole bench landed at code 14 with H2
+       −21.6 dBc at vdd18 1.62 V and at code 12 with −18.5 dBc at 1.98 V. The DAC's step rose
+       17 % over the vdd18 range.
+     - high
+     - The DAC's unit sources and steering pairs were resized for headroom at 1.62 V, and the
+       mirror reference carries sixteen units so that it still starts within about 200 ns of en.
+       Three attempts to move the driver's enable to the vdd_pa level either cost the gate swing
+       at ss_cold or shifted the duty at drv and cost efficiency (design notes), so the driver
+       is unchanged.
+     - ``dac`` at tt: the fitted step moves +2.2 % from vdd18 1.62 to 1.98 V at −20 °C and at
+       85 °C, the offset −0.2 and −0.5 % (met). ``pa`` at tt, −20 °C, code 12 (before the
+       reference change): 0.42 dB and 2.3 dB of H2 between 1.62 and 1.98 V against 0.1 and
+       0.5 dB (open). ``whole`` at tt, 1.0 V, −20 °C (extracted core): code 14, −0.06 dBm, H2
+       −22.1 dBc at 1.62 V and code 13, −0.05 dBm, H2 −19.1 dBc at 1.98 V (open at 1.98 V,
+       listed with three attempts).
+   * - E3
+     - ``detector_mc`` σ was 0.150 dB, the whole of the budget's 0.45 dB at 3σ.
+     - high
+     - Squarers at 2.25 times their area (3/6 µm), StrongARM input pair at 32/1 µm with a
+       larger latch, mid 60 mV lower for more slope, and 2.25 pF of coupling. The trip then
+       follows the squarers' gate capacitance over the coupling capacitance, so the MIM corner
+       moves it.
+     - ``detector_mc`` (40 samples, tt): σ @SIGMA@ dB (met, 0.10 asked). ``detector`` with
+       −22 dBc of H2 or H3 at four phases: −0.162 to +0.186 dB over the five corners, against
+       ±0.06 dB (open, three attempts in the design notes). Detector and comparator draw at most
+       86 µW from vdd18 (ff_cold_hi18), inside the 0.5 mW budget with the DAC (met).
+   * - E4
+     - A decision read the detector before it had recovered: 12 mV (about 0.25 dB) after the
+       8-code step at ff_cold, and 108 mV after 45 ns for a 6 dB step down.
+     - medium
+     - Matched clamps keep the cascodes out of triode above the trip, the string impedance and
+       output filters are lower, and the output capacitors are gone.
+     - ``detector`` at the search's step sizes (±0.5, 1, 2 and 4 dB), read at the decision:
+       at most 0.030 dB at every CI corner (met). A 6 dB step down: −0.023 to −0.057 dB, which
+       misses 0.05 dB at ff_hot only (open, listed as ``detector_overload_recovery``).
+   * - E5
+     - A carrier arriving 400 ns after en gives 1.989 V at ff_cold and 2.042 V at ff_cold_hi18,
+       and a carrier arriving after a search that ended clipped at code 16 gives 1.995 V at
+       ff_cold_hi18.
+     - medium
+     - Not built yet. The clipped fallback and the stress under a late carrier depend on the
+       new bias path.
+     - ``whole_late`` and ``whole_missing_high`` at the five corners (open, listed).
+   * - E6
+     - The map predicted 21.3 % for its own 53.5 µm point against 25.4 % for the built 40 µm
+       stage, and its choice at tt predicted 19.6 % at ss_cold and 17.8 % at ff_hot while it
+       reported a pass.
+     - medium
+     - ``make designmap`` also evaluates the built stage (M1, Cs and Cp from the schematic, the
+       inductor, and the driver bench's gate swing and power at each corner), and ``make pa``
+       prints it. The map holds 22 % at every corner it checks and says plainly when no point
+       does.
+     - Built stage at tt: 25.25 % against 25.40 % on ``whole`` (extracted core), met. The tt map
+       with the five corners finds no point that holds 22 % and the stress rule everywhere, and
+       ``make designmap CORNER=tt`` fails with that message (met, ``tests/test_designmap.py``
+       feeds it a table where no point holds).
+   * - E7
+     - With the trip at tt's half step, a 0.30 dB step, −0.135 dB of detector error and a
+       0.05 dB reading error, |P(c)| reaches 0.35 dB and the worst landing 0.65 dB.
+     - medium
+     - The trip sits at half the strongest corner's step above 0 dBm, +0.185 dB from the
+       0.369 dB step at ff_cold_hi18's landing (``whole``, extracted core).
+     - ``tests/test_whole_measure.py`` gives 0.65 dB for P(c) = −0.35 and P(c+1) = −0.05 dB,
+       and 0.35 dB in the other order (met). ``detector`` sets the trip's target, and
+       ``detector_mc`` holds it.
+   * - E8
+     - The CI corners missed the worst points of the range: 20.3 % at ff, 85 °C with res and
+       cap high and vdd18 1.62 V, and H2 at −18.5 and −19.3 dBc at cold corners with vdd18
+       1.98 V.
+     - high
+     - ff_hot has res and cap high and vdd18 1.62 V, and ff_cold_hi18 (ff, 1.05 V, −20 °C, res
+       and cap low, vdd18 1.98 V) is the fifth CI corner, in every configuration, the model's
+       parameters and the logic bench.
+     - ``signoff run`` on every configuration at the five corners (met). ff_hot gives
+       @EFFHOT@ % and ff_cold_hi18 H2 @H218@ dBc (``whole``, extracted core). Every failing row
+       is on ``signoff/pending``.
+   * - E9
+     - ``make pa`` on a fresh clone stopped at once, because nothing drew the core whose
+       extraction the map's driver runs simulate, and the Makefile hid signoff's message.
+     - medium
+     - build/layout/pa_core.gds is a file target drawn when missing or older than its script
+       or the schematic, every simulating target depends on it, and failing steps show their
+       reason.
+     - ``tests/test_make.py`` (``make -n`` of every simulating target on a copy of the tracked
+       files draws the core first, and fails with the dependency cut), and a fresh clone with an
+       empty HOME ran ``make pa`` to its table (met).
