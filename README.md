@@ -44,68 +44,49 @@ power of rf_out and not its crest.
 
 ## Results
 
-Two runs on this tree in ngspice 45 give the table below. The schematic column is `signoff sim
-signoff/adamant_wren.toml whole --schematic` at the four corners (transistor level, estimated wire
-loads between blocks). The extracted column is `signoff sim signoff/adamant_wren.toml whole`, in
-which pa_core is the capacitance extraction of the drawn core and every other block is schematic,
-as `make test` runs it in CI. No figure in this table comes from the model. The datasheet
-(`doc/datasheet.rst`) gives every row with its run, the main curves and the model's figures.
+The table below comes from two runs on this tree in ngspice 45. The extracted column is the
+`signoff run` of `.ci/run` on a clean clone (commit 2f789e2), in which pa_core is the
+capacitance extraction of the drawn core and every other block is schematic. The schematic
+column is `signoff sim signoff/adamant_wren.toml whole --schematic` at the five corners
+(estimated wire loads between blocks). No figure in this table comes from the model.
 
-| Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | ff_cold sch / ext |
-|---|---|---|---|---|---|
-| Final code | 8 to 30 | 14 / 16 | 19 / 25 | 17 / 17 | 8 / 9 |
-| Output power (dBm) | 0 ± 1 | −0.07 / 0.01 | 0.02 / 0.08 | 0.02 / −0.16 | −0.28 / −0.37 |
-| Worst landing within one code step (dB) | ≤ 1 | 0.37 / 0.28 | 0.26 / 0.26 | 0.31 / 0.46 | 0.63 / 0.78 |
-| Efficiency from the 1.0 V rail (%) | ≥ 20 | 25.5 / 25.4 | 27.6 / 24.8 | 22.1 / 21.7 | 21.5 / 20.7 |
-| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.68 / 1.76 | 1.63 / 1.59 | 1.87 / 1.83 | 1.84 / 1.79 |
-| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.34 / 1.31 | 1.15 / 1.11 | 1.39 / 1.38 | 1.54 / 1.50 |
-| Second harmonic (dBc) | ≤ −20 | −20.8 / −20.7 | −24.6 / −30.5 | −20.8 / −21.3 | −26.5 / −25.6 |
-| Third harmonic (dBc) | ≤ −20 | −25.4 / −30.0 | −30.4 / −32.2 | −22.8 / −26.0 | −22.8 / −25.2 |
-| Enable to final code (ns) | ≤ 1000 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 |
-| Total supply power (mW) | ≤ 7 at tt | 4.03 / 4.12 | 3.77 / 4.24 | 4.77 / 4.67 | 4.51 / 4.58 |
-| Code room after bias 3σ (dB) | ≥ 0 | 1.43 / 1.78 | 2.31 / 0.55 | 2.25 / 2.31 | −0.30 / 0.04 |
+| Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | ff_cold sch / ext | ff_cold_hi18 sch / ext |
+|---|---|---|---|---|---|---|
+| Final code | 8 to 30 | 15 / 16 | 19 / 24 | 17 / 18 | 9 / 10 | 8 / 9 |
+| Output power (dBm) | 0 ± 1 | 0.05 / −0.09 | 0.01 / 0.09 | −0.09 / −0.20 | −0.02 / 0.01 | −0.15 / 0.02 |
+| Worst landing within one code step (dB) | ≤ 1 | 0.38 / 0.36 | 0.26 / 0.24 | 0.39 / 0.42 | 0.41 / 0.32 | 0.49 / 0.38 |
+| Efficiency from the 1.0 V rail (%) | ≥ 20 | 25.7 / 25.0 | 27.2 / 24.7 | 21.4 / 20.2 | 22.1 / 21.7 | 22.7 / 23.5 |
+| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.66 / 1.75 | 1.64 / 1.61 | 1.79 / 1.74 | 1.84 / 1.78 | 1.93 / 1.89 |
+| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.36 / 1.33 | 1.15 / 1.11 | 1.43 / 1.40 | 1.54 / 1.48 | 1.58 / 1.51 |
+| Second harmonic (dBc) | ≤ −20 | −21.7 / −21.2 | −26.1 / −31.6 | −28.1 / −27.8 | −27.5 / −27.0 | −20.3 / −20.0 |
+| Third harmonic (dBc) | ≤ −20 | −25.1 / −29.7 | −29.9 / −32.2 | −24.2 / −26.4 | −22.7 / −24.9 | −21.8 / −25.1 |
+| Enable to final code (ns) | ≤ 1000 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 |
+| Total supply power (mW) | ≤ 7 at tt | 4.14 / 4.12 | 3.84 / 4.29 | 4.75 / 4.91 | 4.68 / 4.80 | 4.52 / 4.52 |
+| Code room after bias 3σ (dB) | ≥ 0 | 1.88 / 1.79 | 2.39 / 0.63 | 2.29 / 1.95 | 0.04 / 0.32 | −0.29 / 0.04 |
 
-On the extracted core every binding row is met at the four corners, and each corner lands on the
-code just below its crossing of the detector's trip. The driver chain is sized for the
-extraction's wiring at cpl and the gate, so on the schematic, which carries only estimated wire
-loads, ff_cold is stronger and lands at code 8 with a code room of −0.30 dB. That schematic
-figure is a listed miss; CI judges the extracted core. Open items, each with its figure, are in
-`signoff/pending`. Other figures:
+On the extracted core every binding row is met at the five corners, with little margin in
+efficiency at ff_hot (20.2 %) and in H2 and code room at ff_cold_hi18. The same CI run gives:
 
-- Goals on the extracted core: the calibrated power budget (worst landing plus 3σ of the
-  threshold error) is 0.78 + 0.45 = 1.23 dB against 1.0 dB, and the code margin (code room less
-  3σ of the threshold error) is 0.04 − 0.45 = −0.41 dB at ff_cold. Both are open.
-- Detector and comparator threshold error, 40 mismatch samples at tt (`detector_mc`, CI): σ
-  0.150 dB, 0.52 dB as 3σ about the mean, against 0.6 dB. The detector bench with −22 dBc of
-  H2 or H3 at four phases moves the trip by −0.135 to +0.061 dB over five conditions.
-- rf_in takes 0.033 to 0.077 mW over the corners in the whole bench (`rf_in_drive_mw`, extracted).
-- With the carrier missing through the search, every corner ends clipped at code 16. At ff_cold
-  on the extracted core VDS reaches 1.78 V with rf_in idling low and 1.88 V idling at vdd_pa. A
-  carrier that starts 400 ns after en (`whole_late`) leaves ff_cold at code 24 with 1.99 V,
-  outside the port rule and listed.
-- The design map at tt (`make designmap`, map model with the driver bench's power and gate swing
-  on the extracted core) chooses W 53.5 µm, 2.38 nH and VGB 0.825 V and predicts 21.3 % with
-  1.32 mW of driver, against 25.4 % for the built 40 µm stage with 3.75 nH on the whole bench
-  (extracted). The built stage is not the map's point (reasons in `doc/design_notes.rst`).
-- The FSM through the stock OpenROAD flow for sky130hd at a 100 ns clock with a 5 % derate
-  (`signoff sim signoff/adamant_wren.toml flow`, routed): the worst slack is 0.764 ns at the slow
-  corner (ss, 100 °C, 1.60 V) and 0.101 ns at the fast corner (ff, −40 °C, 1.95 V), both on hold,
-  with no routing or antenna violation. Setup slack is 43 ns at both corners.
-- The real-number model (`model/pa_model.sv`, parameters fitted from block runs at the same
-  corner) agrees with the transistor pa circuit within 0.061 dB at tt over codes 5 to 31
-  (`signoff sim signoff/adamant_wren.toml model`, extracted core), and within 0.110, 0.203 and
-  0.237 dB at ss_cold, ff_hot and ff_cold (`make datasheet`, no row there).
-- The FSM around the model (`logic` bench, four corners' parameter files, 37 cases) has no
-  failed check and no unknown output after reset.
-- `make sweep` runs the model with the FSM over vdd_pa, vdd18 and temperature at four process
-  corners (72 points, model only); the table is `doc/sweep.rst`. Every point lands within
-  0 ± 1 dB, but with vdd18 at 1.98 V and a cold die the DAC's larger step puts the landing
-  two to three codes lower, where H2 is higher. The whole bench on the extracted core confirms
-  it at tt, 1.0 V, vdd18 1.98 V, −20 °C (code 12, H2 −18.5 dBc) and at ff with resistors and
-  capacitors low, 1.05 V, 1.98 V, −20 °C (code 8, H2 −19.3 dBc, code room −0.30 dB). No CI
-  corner has that combination; both are listed as open.
-- The stretch rows are missed: 25.4 % at tt against 30 %, and H2 −20.7 dBc at tt against
-  −25 dBc (extracted). H3 meets −25 dBc at every corner.
+- Threshold error (`detector_mc`, 40 fixed-seed samples at tt): σ 0.092 dB, 0.29 dB as 3σ
+  about the mean. The detector bench with −22 dBc of H2 or H3 at four phases moves the trip by
+  −0.162 to +0.186 dB over the five corners (schematic), against a ±0.06 dB budget (open).
+- Goals: worst landing plus 3σ is 0.42 + 0.28 = 0.70 dB (met); the code margin is
+  0.04 − 0.28 = −0.24 dB at ff_cold_hi18 (open).
+- Carrier faults: a carrier 400 ns after en gives 2.03 V of VDS at ff_cold_hi18 and 2.00 V at
+  ff_cold, and a carrier arriving after a clipped search 1.99 V at ff_cold_hi18 (open).
+- Model agreement 0.172 dB at tt (row met), the model's code step 20.9 mV at tt, logic bench
+  0 failures and 0 unknown outputs over the five corners' parameter files.
+- vdd18 and the driver, whole bench at tt, 1.0 V, −20 °C (extracted core, trip +0.20 dB):
+  code 14, −0.06 dBm, H2 −22.1 dBc at vdd18 1.62 V, and code 13, −0.05 dBm, H2 −19.1 dBc at
+  1.98 V. The driver still takes en at the vdd18 level (three attempts in the design notes,
+  open). The DAC's fitted step moves +2.2 % between vdd18 1.62 and 1.98 V at tt, −20 and 85 °C,
+  and its offset −0.2 and −0.5 % (`dac` bench).
+- The design map's built-stage prediction at tt is 25.25 % against 25.40 % on the whole bench
+  (before Cp and the detector changed); with efficiency held at every corner the tt map finds
+  no point of its own.
+
+The crossings and the whole-bench mismatch below were run before this tree's DAC, detector
+and five corners, and were not rerun.
 
 ### Range crossings
 
