@@ -124,8 +124,8 @@ Operating conditions
      -
 
 The CI corners are tt (1.0 V, 1.8 V, 27 °C), ss_cold (0.95 V, 1.62 V, −20 °C, resistors and
-capacitors high), ff_hot (1.05 V, 1.98 V, 85 °C, low) and ff_cold (1.05 V, 1.62 V, −20 °C,
-high). ff_cold gives the strongest stage with the rails crossed.
+capacitors high), ff_hot (1.05 V, 1.62 V, 85 °C, high), ff_cold (1.05 V, 1.62 V, −20 °C, high)
+and ff_cold_hi18 (1.05 V, 1.98 V, −20 °C, low), the strongest stage.
 
 Calibration sequence
 --------------------
@@ -157,7 +157,10 @@ final code and no search runs.
 Results
 -------
 
-The figures below come from three kinds of run, all in ngspice 45 or Icarus 13 on this tree.
+The tables below were made on the tree before the five corners, the DAC's resizing and the
+detector's enlargement, and were not rerun; the README gives the five corners on this tree.
+
+The figures below come from three kinds of run, all in ngspice 45 or Icarus 13.
 
 - *Schematic*: ``signoff sim signoff/adamant_wren.toml whole --schematic`` at the four corners,
   every block at transistor level with estimated wire loads between blocks.

@@ -191,8 +191,8 @@ built yet. Every open item is on ``signoff/pending``.
      - A code whose effect on the power depends much less on the corner. Not built yet.
      - Landings of the five corners, the crossings and ``make sweep`` within 12 codes and inside
        8 to 30 with 3σ room, and the step at each CI corner's landing at most 0.25 dB (open). On
-       this tree the five CI corners land at codes @CODES@ (``whole``, extracted core), and the
-       step at ff_cold_hi18's landing is @STEP18@ dB.
+       this tree the five CI corners land at codes 16, 24, 18, 10 and 9 at tt, ss_cold, ff_hot, ff_cold and ff_cold_hi18 (``whole``, extracted core), and the
+       step at ff_cold_hi18's landing is 0.369 dB.
    * - E2
      - en reaches the gate of the driver's 72 µm stack nfet at the vdd18 level, so the driver's
        strength follows vdd18. At tt, 1.0 V, −20 °C the whole bench landed at code 14 with H2
@@ -217,7 +217,7 @@ built yet. Every open item is on ``signoff/pending``.
        larger latch, mid 60 mV lower for more slope, and 2.25 pF of coupling. The trip then
        follows the squarers' gate capacitance over the coupling capacitance, so the MIM corner
        moves it.
-     - ``detector_mc`` (40 samples, tt): σ @SIGMA@ dB (met, 0.10 asked). ``detector`` with
+     - ``detector_mc`` (40 samples, tt): σ 0.092 dB (met, 0.10 asked). ``detector`` with
        −22 dBc of H2 or H3 at four phases: −0.162 to +0.186 dB over the five corners, against
        ±0.06 dB (open, three attempts in the design notes). Detector and comparator draw at most
        86 µW from vdd18 (ff_cold_hi18), inside the 0.5 mW budget with the DAC (met).
@@ -269,7 +269,7 @@ built yet. Every open item is on ``signoff/pending``.
        and cap low, vdd18 1.98 V) is the fifth CI corner, in every configuration, the model's
        parameters and the logic bench.
      - ``signoff run`` on every configuration at the five corners (met). ff_hot gives
-       @EFFHOT@ % and ff_cold_hi18 H2 @H218@ dBc (``whole``, extracted core). Every failing row
+       20.2 % and ff_cold_hi18 H2 −20.0 dBc (``whole``, extracted core). Every failing row
        is on ``signoff/pending``.
    * - E9
      - ``make pa`` on a fresh clone stopped at once, because nothing drew the core whose
