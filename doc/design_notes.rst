@@ -505,8 +505,10 @@ Design map and make targets
   depends on it. A fresh clone with an empty HOME then ran ``make pa`` to its table (14 min 44 s
   on three cores).
 - **The built stage is not the map's optimum.** At tt the map's model predicts 25.25 % for the
-  built stage (40 µm, 3.75 nH, Cs 2.02 pF and Cp 1.60 pF as drawn, the driver bench's gate swing
-  and power), against 25.40 % on the whole bench (extracted core, code 16). Without the
+  built stage (40 µm, 3.75 nH, Cs 2.02 pF and Cp 1.60 pF as drawn before Cp was reduced for the
+  detector, the driver bench's gate swing and power), against 25.40 % on the whole bench
+  (extracted core, code 16, the same tree). The map was not rerun for the built stage after
+  that change. Without the
   efficiency rule the map's own optimum at tt is 52.7 µm with 2.12 nH and 20.8 %. Device
   efficiency is near 44 % in both, and the gap lies in the network and the driver. The map takes
   the largest inductance whose network holds H2 and H3 at −22 dBc at cap low, typical and high
