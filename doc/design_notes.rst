@@ -507,8 +507,8 @@ Design map and make targets
 - **The built stage is not the map's optimum.** At tt the map's model predicts 25.25 % for the
   built stage (40 µm, 3.75 nH, Cs 2.02 pF and Cp 1.60 pF as drawn before Cp was reduced for the
   detector, the driver bench's gate swing and power), against 25.40 % on the whole bench
-  (extracted core, code 16, the same tree). The map was not rerun for the built stage after
-  that change. Without the
+  (extracted core, code 16, the same tree). With Cp at its final 1.50 pF ``make designmap
+  CORNER=tt`` predicts 24.8 % at tt, against 25.0 % on the CI whole bench (extracted core). Without the
   efficiency rule the map's own optimum at tt is 52.7 µm with 2.12 nH and 20.8 %. Device
   efficiency is near 44 % in both, and the gap lies in the network and the driver. The map takes
   the largest inductance whose network holds H2 and H3 at −22 dBc at cap low, typical and high

@@ -247,7 +247,8 @@ built yet. Every open item is on ``signoff/pending``.
        inductor, and the driver bench's gate swing and power at each corner), and ``make pa``
        prints it. The map holds 22 % at every corner it checks and says plainly when no point
        does.
-     - Built stage at tt: 25.25 % against 25.40 % on ``whole`` (extracted core), met. The tt map
+     - Built stage at tt: 24.8 % (final Cp) against 25.0 % on ``whole`` (extracted core, CI
+       run), met. The tt map
        with the five corners finds no point that holds 22 % and the stress rule everywhere, and
        ``make designmap CORNER=tt`` fails with that message (met, ``tests/test_designmap.py``
        feeds it a table where no point holds).

@@ -81,9 +81,9 @@ efficiency at ff_hot (20.2 %) and in H2 and code room at ff_cold_hi18. The same 
   1.98 V. The driver still takes en at the vdd18 level (three attempts in the design notes,
   open). The DAC's fitted step moves +2.2 % between vdd18 1.62 and 1.98 V at tt, −20 and 85 °C,
   and its offset −0.2 and −0.5 % (`dac` bench).
-- The design map's built-stage prediction at tt is 25.25 % against 25.40 % on the whole bench
-  (before Cp and the detector changed); with efficiency held at every corner the tt map finds
-  no point of its own.
+- The design map's built-stage prediction at tt (`make designmap CORNER=tt`, final Cp) is
+  24.8 % against 25.0 % on the whole bench; with efficiency held at every corner the tt map
+  finds no point of its own.
 
 The crossings and the whole-bench mismatch below were run before this tree's DAC, detector
 and five corners, and were not rerun.
