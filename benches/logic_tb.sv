@@ -122,7 +122,7 @@ module logic_tb;
   // top, nor 0 from one out of reach at the bottom, and flags both as clipped.
   task automatic expected_result(output int expected_code, output bit expected_clipped);
     if (best_code >= 31) begin
-      expected_code = 16;
+      expected_code = 8;
       expected_clipped = 1'b1;
     end else if (best_code <= 0) begin
       expected_code = 0;
@@ -164,7 +164,7 @@ module logic_tb;
     else if (case_name == "bottom")
       check(best_code <= 0, $sformatf("trip level in reach, best code %0d", best_code));
     else if (case_name == "missing") begin
-      expected_code = 16;
+      expected_code = 8;
       expected_clipped = 1'b1;
     end else if (case_name == "override") begin
       code_in = override_code[4:0];

@@ -65,10 +65,11 @@ module sar_fsm (
           done <= 1'b1;
 
           // Five equal decisions mean that no crossing was found. A search
-          // that ran out at the top falls back to midscale, which the output
-          // stage must withstand at every corner.
+          // that ran out at the top, as with no carrier, falls back to code 8.
+          // Code 8 lies at or below every corner's landing, so a carrier that
+          // arrives later cannot overstress the output stage.
           if (!cleared && !cmp) begin
-            code    <= 5'b10000;
+            code    <= 5'b01000;
             clipped <= 1'b1;
           end else if (!kept && cmp) begin
             code    <= '0;
