@@ -83,7 +83,7 @@ crossings: rtl $(LAYOUT_GDS)
 
 # WHOLE AMPLIFIER WITH MISMATCH AT THE RANGE ENDS, OUTSIDE CI
 mismatch: rtl $(LAYOUT_GDS)
-	$(SIGNOFF) sim benches/mismatch.toml whole --corner ss_cold,ff_cold --out build/mismatch
+	$(SIGNOFF) sim benches/mismatch.toml whole --corner ss_cold,ff_cold_hi18 --out build/mismatch
 
 # REAL-NUMBER MODEL
 # model fits the model from block runs at one corner and compares it with the pa bench's

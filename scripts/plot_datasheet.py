@@ -11,8 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ff_cold": "tab:purple"}
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold", "ff_cold_hi18")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ff_cold": "tab:purple",
+           "ff_cold_hi18": "tab:orange"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 

@@ -22,7 +22,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 
 # GRID
-set processes {tt ss_rc_high ff_rc_low ff_rc_high}
+set processes {tt tt_rc_low ss_rc_high ss_rc_low ff_rc_low ff_rc_high}
 set vdd_values {0.95 1.0 1.05}
 set vdd18_values {1.62 1.98}
 set temperatures {-20 27 85}
