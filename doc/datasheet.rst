@@ -150,7 +150,7 @@ clears the bit under trial. After five decisions the code is final and done is a
      - 790 ns at every CI corner (whole bench), within the 1000 ns limit
 
 If all five decisions are low (target out of reach at the top, or no carrier), the FSM falls
-back to midscale, code 16, and raises clipped. If all five are high it ends at code 0 and raises
+back to code 8, which lies at or below every corner's landing, and raises clipped. If all five are high it ends at code 0 and raises
 clipped. With code_load high at the first clock after the synchroniser, code_in is taken as the
 final code and no search runs.
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8, and a
-review of the built design on the extracted core added E1 to E9. Each finding below keeps its failing case, its severity, the fix, and
+review of the built design on the extracted core added E1 to E9, and the review of the new bias
+path's plan (the RF-driven foot, in doc/architecture.rst) added B1 to B4. Each finding below keeps its failing case, its severity, the fix, and
 the test or run that covers it, with its status in this tree. Each figure says whether it comes
 from the schematic or from the extracted core (pa_core extracted, every other block schematic),
 both in ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
@@ -188,9 +189,14 @@ built yet. Every open item is on ``signoff/pending``.
        at 25 with 0.18 dB), because the code sets a gate voltage while the power also follows
        the drive, whose gate swing follows the corner.
      - high
-     - A code whose effect on the power depends much less on the corner. Not built yet.
+     - A code whose effect on the power depends much less on the corner. Three attempts are
+       recorded in the design notes: a current-mode replica (5.9 dB of spread through the
+       unit's resistor corner), the same replica degenerated (power no longer monotonic), and
+       an RF-driven foot (planned in doc/architecture.rst and reviewed as B1 to B4), which on
+       the extracted core clipped at ss_cold and landed ff_cold_hi18 at code 7. None is kept.
      - Landings of the five corners, the crossings and ``make sweep`` within 12 codes and inside
-       8 to 30 with 3σ room, and the step at each CI corner's landing at most 0.25 dB (open). On
+       8 to 30 with 3σ room, and the step at each CI corner's landing at most 0.25 dB (open,
+       three attempts, listed). On
        this tree the five CI corners land at codes 16, 24, 18, 10 and 9 at tt, ss_cold, ff_hot, ff_cold and ff_cold_hi18 (``whole``, extracted core), and the
        step at ff_cold_hi18's landing is 0.369 dB.
    * - E2
@@ -235,9 +241,14 @@ built yet. Every open item is on ``signoff/pending``.
        and a carrier arriving after a search that ended clipped at code 16 gives 1.995 V at
        ff_cold_hi18.
      - medium
-     - Not built yet. The clipped fallback and the stress under a late carrier depend on the
-       new bias path.
-     - ``whole_late`` and ``whole_missing_high`` at the five corners (open, listed).
+     - A search that runs out at the top now falls back to code 8, at or below every CI
+       corner's landing, so a carrier that arrives after it cannot overstress the stage. The
+       late carrier, which leaves the search unclipped at a high code, is not solved. The
+       RF-driven foot brought it to 1.94 V at ff_cold_hi18 but was not kept (E1), and a carrier
+       check before the search (B1) is not built.
+     - ``whole_missing`` and ``whole_missing_high`` at the five corners, the logic bench's
+       missing-carrier case at every corner (README). ``whole_late`` at the five corners (open,
+       listed with its figure).
    * - E6
      - The map predicted 21.3 % for its own 53.5 µm point against 25.4 % for the built 40 µm
        stage, and its choice at tt predicted 19.6 % at ss_cold and 17.8 % at ff_hot while it
@@ -282,3 +293,40 @@ built yet. Every open item is on ``signoff/pending``.
      - ``tests/test_make.py`` (``make -n`` of every simulating target on a copy of the tracked
        files draws the core first, and fails with the dependency cut), and a fresh clone with an
        empty HOME ran ``make pa`` to its table (met).
+   * - B1
+     - With no carrier every decision reads low, so a carrier that starts 400 ns after en meets
+       the trials 16, 24, 28 and 30 and the search ends at code 28, about ten codes above the
+       landing. The reviewer's own stage (an ideal tank at ff, −20 °C) gave +1.5 dBm and 2.07 V
+       of VDS there, and up to 2.28 V in the arrival transient at code 30.
+     - high
+     - A carrier check before the search (a low-floor comparison at code 0, with a time-out
+       that ends at code 0). Not built. The RF-driven foot narrows the excess, since code 28
+       now lies about 1.5 to 2.5 dB above the strongest landings rather than 4 dB.
+     - ``whole_late`` at the five corners (open, listed). On the RF-driven foot, before it was
+       dropped: 1.94 V at ff_cold_hi18 (extracted core).
+   * - B2
+     - The plan's stress budget was taken at the landing, while the search tries codes above
+       it. In the reviewer's stage, landing at 18.5, the trial at 24 gave 2.02 V.
+     - medium
+     - The stress row is judged from en over every trial. The pedestal puts the first trial,
+       code 16, within five codes of the strongest landing.
+     - ``pa`` on the schematic: 1.80 V at code 16 at ff_cold_hi18. The path was not kept (E1).
+       For the built static foot, ``whole`` judges VDS from en over every trial at the five CI
+       corners (extracted core, README).
+   * - B3
+     - C_B bridges R_B, so the slow time constant is R_B (C_B + C_g), 13.9 ns with 1.8 pF of
+       C_B rather than the plan's 4 ns. An 8-code step at ss_cold then leaves 2.5 mV (about
+       0.06 dB) at the decision.
+     - medium
+     - C_B is 1 pF (the old foot capacitor's MIM, reconnected), about 9.5 ns with the gate
+       node, and the first decision comes at least 150 ns after en.
+     - The whole bench on the RF-driven foot's extraction landed within 0.07 dB of 0 dBm at
+       tt, ff_cold and ff_cold_hi18 (settling was not measured at each decision). The path was
+       not kept (E1).
+   * - B4
+     - Five corners at about 15 min each of the whole bench would take 75 min if run one
+       after another.
+     - low
+     - ``signoff run`` runs the corners side by side on the 8 cores. The plan's row is the
+       CI time as run.
+     - ``.ci/run`` on a clean clone (time in the README).
