@@ -19,11 +19,11 @@ Design
                   │    │
                   R_B  C_B           gate also AC-coupled to the last driver stage (C_c)
                   │    │
-                  └── foot ── foot device, diode-connected, 8 x 5 um like M1
+                  └── foot ── foot device, diode-connected, 2 x 5 um of M1's finger
 
-* The foot device is a copy of M1 (nfet_01v8, eight fingers of 5 um, L 0.15 um),
-  connected as a diode, with two fingers of 5 um (one at each end of M1) rather than eight,
-  because the narrower foot compresses the corners further. C_B (1 pF, the 22.2 um
+* The foot device is M1's finger (nfet_01v8, 5 um, L 0.15 um), two fingers with one at
+  each end of M1, connected as a diode. Two fingers compress the corners further than
+  eight. C_B (1 pF, the 22.2 um
   cap_mim_m3_1 that decoupled the static foot, now between gate and foot) ties the foot to
   the gate, so the foot sees 97 % of the gate's RF swing A.
 * The DAC's current I flows through R_F and R_B into the foot, whose mean current under the
