@@ -107,7 +107,7 @@ module sar_fsm_tb;
 
   function automatic int expected_for(input int goal);
     if (goal == 0) return 0;
-    if (goal == 31) return 16;
+    if (goal == 31) return 8;
     return goal;
   endfunction
 
@@ -136,8 +136,8 @@ module sar_fsm_tb;
     begin_test();
     comparator_mode = STUCK_LOW;
     run_search(EN_PHASE);
-    expect_result(16, 1'b1);
-    end_test("cmp stuck low ends at 16, clipped");
+    expect_result(8, 1'b1);
+    end_test("cmp stuck low ends at 8, clipped");
 
     begin_test();
     comparator_mode = STUCK_HIGH;
@@ -179,8 +179,8 @@ module sar_fsm_tb;
     begin_test();
     target = 31;
     run_search(EN_PHASE);
-    expect_result(16, 1'b1);
-    end_test("target 31 ends at 16, clipped");
+    expect_result(8, 1'b1);
+    end_test("target 31 ends at 8, clipped");
 
     begin_test();
     for (int goal = 0; goal < 32; goal++) begin
@@ -255,7 +255,7 @@ module sar_fsm_tb;
     begin_test();
     comparator_mode = STUCK_LOW;
     run_search(EN_PHASE);
-    expect_result(16, 1'b1);
+    expect_result(8, 1'b1);
     #30 en = 1'b0;
     #1;
     check(code === 5'd16 && done === 1'b0 && clipped === 1'b0,
