@@ -157,24 +157,22 @@ final code and no search runs.
 Results
 -------
 
-The tables below were made on the tree before the five corners, the DAC's resizing and the
-detector's enlargement, and were not rerun; the README gives the five corners on this tree.
-
 The figures below come from three kinds of run, all in ngspice 45 or Icarus 13.
 
-- *Schematic*: ``signoff sim signoff/adamant_wren.toml whole --schematic`` at the four corners,
-  every block at transistor level with estimated wire loads between blocks.
+- *Schematic*: ``signoff sim signoff/adamant_wren.toml whole --schematic`` at the five
+  corners, every block at transistor level with estimated wire loads between blocks.
 - *Extracted*: the ``signoff run`` that ``make test`` makes in CI, in which pa_core is the
-  capacitance extraction of the drawn core and every other block is schematic.
+  capacitance extraction of the drawn core and every other block is schematic, from the CI
+  run on commit ae43fcc. Its whole-bench figures are the same as those of the run on 2f789e2.
 - *Model*: the real-number model (``model/pa_model.sv``) with its parameters fitted from block
   runs at the same corner (``model`` bench, extracted core).
 
-The schematic runs were made once at the four corners for the whole bench only, so the other
+The schematic runs were made once at the five corners for the whole bench only, so the other
 benches have no schematic column.
 
 .. list-table:: Binding rows, whole circuit from enable (schematic / extracted)
    :header-rows: 1
-   :widths: 30 12 14 14 14 14
+   :widths: 30 10 12 12 12 12 12
 
    * - Figure
      - Limit
@@ -182,76 +180,88 @@ benches have no schematic column.
      - ss_cold
      - ff_hot
      - ff_cold
+     - ff_cold_hi18
    * - Final code
      - 8 to 30
-     - 14 / 16
-     - 19 / 25
-     - 17 / 17
+     - 15 / 16
+     - 19 / 24
+     - 17 / 18
+     - 9 / 10
      - 8 / 9
    * - Output power (dBm)
      - 0 ± 1
-     - −0.07 / 0.01
-     - 0.02 / 0.08
-     - 0.02 / −0.16
-     - −0.28 / −0.37
+     - 0.05 / −0.09
+     - 0.01 / 0.09
+     - −0.09 / −0.20
+     - −0.02 / 0.01
+     - −0.15 / 0.02
    * - Worst landing within one code step (dB)
      - ≤ 1
-     - 0.37 / 0.28
-     - 0.26 / 0.26
-     - 0.31 / 0.46
-     - 0.63 / 0.78
+     - 0.38 / 0.36
+     - 0.26 / 0.24
+     - 0.39 / 0.42
+     - 0.41 / 0.32
+     - 0.49 / 0.38
    * - Efficiency from the 1.0 V rail (%)
      - ≥ 20
-     - 25.5 / 25.4
-     - 27.6 / 24.8
+     - 25.7 / 25.0
+     - 27.2 / 24.7
+     - 21.4 / 20.2
      - 22.1 / 21.7
-     - 21.5 / 20.7
+     - 22.7 / 23.5
    * - Peak drain-source voltage from enable (V)
      - ≤ 1.95
-     - 1.68 / 1.76
-     - 1.63 / 1.59
-     - 1.87 / 1.83
-     - 1.84 / 1.79
+     - 1.66 / 1.75
+     - 1.64 / 1.61
+     - 1.79 / 1.74
+     - 1.84 / 1.78
+     - 1.93 / 1.89
    * - Peak gate-drain voltage from enable (V)
      - ≤ 1.95
-     - 1.34 / 1.31
+     - 1.36 / 1.33
      - 1.15 / 1.11
-     - 1.39 / 1.38
-     - 1.54 / 1.50
+     - 1.43 / 1.40
+     - 1.54 / 1.48
+     - 1.58 / 1.51
    * - Second harmonic (dBc)
      - ≤ −20
-     - −20.8 / −20.7
-     - −24.6 / −30.5
-     - −20.8 / −21.3
-     - −26.5 / −25.6
+     - −21.7 / −21.2
+     - −26.1 / −31.6
+     - −28.1 / −27.8
+     - −27.5 / −27.0
+     - −20.3 / −20.0
    * - Third harmonic (dBc)
      - ≤ −20
-     - −25.4 / −30.0
-     - −30.4 / −32.2
-     - −22.8 / −26.0
-     - −22.8 / −25.2
+     - −25.1 / −29.7
+     - −29.9 / −32.2
+     - −24.2 / −26.4
+     - −22.7 / −24.9
+     - −21.8 / −25.1
    * - Enable to final code (ns)
      - ≤ 1000
      - 790 / 790
      - 790 / 790
      - 790 / 790
      - 790 / 790
+     - 790 / 790
    * - Total supply power, both rails (mW)
      - ≤ 7, tt only
-     - 4.03 / 4.12
-     - 3.77 / 4.24
-     - 4.77 / 4.67
-     - 4.51 / 4.58
+     - 4.14 / 4.12
+     - 3.84 / 4.29
+     - 4.75 / 4.91
+     - 4.68 / 4.80
+     - 4.52 / 4.52
    * - Code room after 3σ of bias mismatch (dB)
      - ≥ 0
-     - 1.43 / 1.78
-     - 2.31 / 0.55
-     - 2.25 / 2.31
-     - −0.30 / 0.04
+     - 1.88 / 1.79
+     - 2.39 / 0.63
+     - 2.29 / 1.95
+     - 0.04 / 0.32
+     - −0.29 / 0.04
 
-.. list-table:: Carrier faults, extracted core
+.. list-table:: Carrier faults, extracted core (CI run on commit ae43fcc)
    :header-rows: 1
-   :widths: 34 12 13 13 13 13
+   :widths: 30 10 12 12 12 12 12
 
    * - Figure
      - Limit
@@ -259,19 +269,23 @@ benches have no schematic column.
      - ss_cold
      - ff_hot
      - ff_cold
+     - ff_cold_hi18
    * - Carrier missing: code, clipped
-     - 16, 1
-     - 16, 1
-     - 16, 1
-     - 16, 1
-     - 16, 1
+     - 8, 1
+     - 8, 1
+     - 8, 1
+     - 8, 1
+     - 8, 1
+     - 8, 1
    * - Carrier missing: peak VDS, VGD once it arrives (V)
      - ≤ 1.95
-     - 1.61, 1.31
-     - 1.38, 0.92
-     - 1.66, 1.46
-     - 1.78, 1.57
+     - 1.40, 1.27
+     - 1.21, 0.92
+     - 1.39, 1.43
+     - 1.58, 1.52
+     - 1.67, 1.53
    * - Carrier missing, rf_in held high: clipped
+     - 1
      - 1
      - 1
      - 1
@@ -279,22 +293,25 @@ benches have no schematic column.
      - 1
    * - Carrier missing, rf_in held high: peak VDS, VGD (V)
      - ≤ 1.95
-     - 1.71, 1.24
-     - 1.49, 0.90
-     - 1.77, 1.33
-     - 1.88, 1.49
+     - 1.58, 1.21
+     - 1.35, 0.89
+     - 1.55, 1.34
+     - 1.77, 1.46
+     - 1.87, 1.46
    * - Carrier 400 ns after en: clipped
      - 1
      - 0 (open)
      - 0 (open)
      - 0 (open)
      - 0 (open)
+     - 0 (open)
    * - Carrier 400 ns after en: peak VDS, VGD (V)
      - ≤ 1.95
-     - 1.80, 1.34
-     - 1.59, 0.92
-     - 1.82, 1.45
-     - 1.99 (open), 1.61
+     - 1.80, 1.32
+     - 1.61, 0.92
+     - 1.79, 1.42
+     - 2.00 (open), 1.59
+     - 2.03 (open), 1.61
 
 .. list-table:: Other rows (extracted core, or logic)
    :header-rows: 1
@@ -305,32 +322,32 @@ benches have no schematic column.
      - Result
    * - Threshold error at 0 dBm, 3σ about the mean, 40 samples at tt (dB)
      - ±0.6
-     - −0.38 to +0.52
+     - −0.27 to +0.29
    * - Threshold error, σ (dB)
      - ≤ 0.2
-     - 0.150
+     - 0.092
    * - Gate bias mismatch at codes 10 and 27, σ, 40 samples at tt (codes)
      - ≤ 0.32, ≤ 0.67
-     - 0.25, 0.60
+     - 0.13, 0.21
    * - Model against transistors, every code within 6 dB of 0 dBm (dB)
      - ≤ 0.5 at tt
-     - 0.061 at tt over codes 5 to 31 (0.110, 0.203 and 0.237 at ss_cold, ff_hot and ff_cold, no row)
+     - 0.172 at tt
    * - Code step at the gate near midscale, as the model fits it (mV)
      - 14.5 to 24.5 at tt
-     - 19.2 (tt), 14.9 (ss_cold), 21.8 (ff_hot), 17.5 (ff_cold)
+     - 20.9 (tt)
    * - FSM around the model, failed checks; unknown outputs after reset
      - 0; 0
-     - 0; 0 (37 cases, four corners)
+     - 0; 0 (46 cases, five corners)
    * - Routed FSM, worst slack at the slow and fast Liberty corners with 5 % derate (ns)
      - ≥ 0
-     - 0.764 slow, 0.101 fast (hold at both)
+     - 0.764 slow, 0.101 fast
    * - Routed FSM, routing and antenna violations
      - 0
      - 0
 
-.. list-table:: Stretch rows (gate nothing)
+.. list-table:: Stretch rows, extracted core (gate nothing)
    :header-rows: 1
-   :widths: 30 12 14 14 14 14
+   :widths: 30 12 12 12 12 12 12
 
    * - Figure
      - Limit
@@ -338,49 +355,103 @@ benches have no schematic column.
      - ss_cold
      - ff_hot
      - ff_cold
+     - ff_cold_hi18
    * - Efficiency (%)
      - ≥ 30, tt only
-     - 25.5 / 25.4 (missed)
-     -
-     -
-     -
+     - 25.0 (missed)
+     - 
+     - 
+     - 
+     - 
    * - Second harmonic (dBc)
      - ≤ −25
-     - −20.8 / −20.7 (missed)
-     - −24.6 / −30.5
-     - −20.8 / −21.3 (missed)
-     - −26.5 / −25.6
+     - −21.2 (missed)
+     - −31.6
+     - −27.8
+     - −27.0
+     - −20.0 (missed)
    * - Third harmonic (dBc)
      - ≤ −25
-     - −25.4 / −30.0
-     - −30.4 / −32.2
-     - −22.8 / −26.0
-     - −22.8 / −25.2
+     - −29.7
+     - −32.2
+     - −26.4
+     - −24.9 (missed)
+     - −25.1
 
-In the stretch table a corner is marked missed only where the extracted figure misses. On the
-schematic H2 at ss_cold and H3 at ff_hot and ff_cold also miss −25 dBc.
+The goal on the calibrated power budget is met on the extracted core. The worst landing plus
+3σ of the threshold error is 0.42 + 0.28 = 0.70 dB (ff_hot) against 0.9 dB. The code room less
+3σ of the threshold error is 0.04 − 0.28 = −0.24 dB at ff_cold_hi18 against 0 (open).
 
-The goals of the calibrated power budget are open on the extracted core. The worst landing plus
-3σ of the threshold error is 0.78 + 0.45 = 1.23 dB against 1.0 dB, and the code room less 3σ of
-the threshold error is 0.04 − 0.45 = −0.41 dB at ff_cold against 0.
+Range record
+------------
 
-A fixed-seed mismatch run of the whole bench (``make mismatch``, 8 samples at each of ss_cold
-and ff_cold, extracted core) lands every sample inside codes 8 to 30 and within −0.49 to
-+0.15 dBm, with a worst landing of 0.91 dB.
+Every run below is on this tree, extracted core, outside CI, with the README giving the same
+record in full.
+
+*Crossings* (``make crossings``, pa bench at fixed codes, 0 dBm interpolated between codes, so
+an estimate). The pa bench reads about 0.3 dB above the whole bench at the same code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Crossing
+     - 0 dBm near code
+     - Efficiency (%)
+     - H2 (dBc)
+     - Trip error (dB)
+   * - ss, 0.95 V, 85 °C, RC high
+     - 25.5
+     - 23.3
+     - −31.8
+     - −0.08
+   * - ff, 0.95 V, 85 °C, RC low
+     - 20.6
+     - 23.8
+     - −22.4
+     - +0.08
+   * - ss, 0.95 V, −20 °C, RC low
+     - 21.1
+     - 25.3
+     - −24.1
+     - +0.16
+   * - tt, 0.95 V, vdd18 1.98 V
+     - 17.6
+     - 27.4
+     - −20.4
+     - +0.04
+
+*Mismatch* (``make mismatch``, 8 fixed-seed samples at each of ss_cold and ff_cold_hi18).
+Eight of the sixteen samples did not finish within the bench's 40 minutes on a loaded machine
+and were not rerun (ss_cold samples 7 and 8, ff_cold_hi18 samples 1 to 6). The eight that ran
+land at codes 24 and 25 (ss_cold) and 9 (ff_cold_hi18), within −0.0 to +0.25 dBm, with a worst
+landing of at most 0.44 dB.
+
+*Sweep* (``make sweep`` widened to six process corners, model with the FSM, no threshold
+error). The block fits finished at 100 of 108 points and the FSM around the model ran at 48
+(tt, tt with resistors and capacitors low, 12 of ss with both high). Every one of the 48 lands
+within the window and 0 dBm ± 1 dB, with at least 22.1 % and H3 at most −24.0 dBc. H2 misses
+−20 dBc at 19 points, all at vdd18 1.98 V or cold with resistors and capacitors low, worst
+−17.0 dBc at tt with both low, 1.0 V, 1.98 V, −20 °C.
+
+*Confirmation* on the whole bench at that worst H2 point: code 13, −0.16 dBm, 26.0 %, H2
+−17.8 dBc, VDS 1.71 V. The worst points of the other rows were not confirmed.
 
 Curves
 ------
 
-``make datasheet`` draws the first three from the ``model`` bench at the four corners, which
+``make datasheet`` draws the first three from the ``model`` bench at the five CI corners, which
 runs the transistor pa circuit (driver, DAC, extracted core and inductor at a fixed code, with
-the detector's input as a capacitor) at every code beside the model. ``make sweep`` draws the
-fourth, and ``layout/plot_layout.py`` the last.
+the detector's input as a capacitor) at every code beside the model. In this run the ff_cold
+model bench timed out on a loaded machine and was rerun on its own before drawing. ``make
+sweep`` drew the fourth in its earlier 72-point run, and ``layout/plot_layout.py`` the last.
 
 .. figure:: plots/pout_vs_code.png
 
-   Output power against bias code at the four corners, transistors (dots) and model (lines),
-   extracted core. Model against transistors over every code within 6 dB of 0 dBm: 0.061 dB at
-   tt (the row), 0.110 dB at ss_cold, 0.203 dB at ff_hot and 0.237 dB at ff_cold.
+   Output power against bias code at the five CI corners, transistors (dots) and model (lines),
+   extracted core. Model against transistors over every code within 6 dB of 0 dBm: 0.172 dB at
+   tt (the row), 0.133 dB at ss_cold, 0.239 dB at ff_hot, 0.394 dB at ff_cold and 0.254 dB at
+   ff_cold_hi18.
 
 .. figure:: plots/efficiency_vs_pout.png
 
@@ -395,12 +466,9 @@ fourth, and ``layout/plot_layout.py`` the last.
 .. figure:: plots/sweep_landing.png
 
    Calibrated output power and final code over vdd_pa, vdd18 and temperature at four process
-   corners, from the model with the FSM (``make sweep``, 72 points). The table is in
-   ``doc/sweep.rst``. Every point lands within 0 ± 1 dB, but the landing code falls by two to
-   three codes when vdd18 rises from 1.62 to 1.98 V, so with vdd18 at 1.98 V and a cold die
-   the code is low, H2 rises above −20 dBc at 12 points, and one point (ff, resistors and
-   capacitors low, 1.05 V, −20 °C) lands at code 7, below the window. The whole bench on the
-   extracted core confirms both at two of these points (next section).
+   corners, from the model with the FSM (``make sweep``, the earlier 72-point run, made before
+   the DAC's resizing). The table is in ``doc/sweep.rst``. The widened grid did not complete on
+   this tree (range record above).
 
 .. figure:: plots/pa_core_layout.png
 
@@ -418,25 +486,21 @@ Unmet and listed items
 
 Every item below is on ``signoff/pending`` with its figure.
 
+- **Landing span (E1)**: the five CI corners land at codes 9 to 24 on the extracted core, and
+  the step at ff_cold_hi18's landing is 0.37 dB against a 0.25 dB budget. Three attempts on
+  the bias path are recorded in the design notes, and none is kept.
+- **Code margin goal**: 0.04 − 0.28 = −0.24 dB at ff_cold_hi18 against 0.
 - **Late carrier** (outside the port rule, which asks for the carrier before en). A carrier
-  that starts 400 ns after en misses the first decisions, the search ends unclipped, and at
-  ff_cold VDS reaches 1.99 V in the code-28 trial. A verify decision after the fifth was tried
-  and not kept (design notes).
-- **Calibrated power budget and code margin goals**: 1.23 dB against 1.0 dB, and −0.41 dB at
-  ff_cold against 0. The span of landings from ff_cold to ss_cold follows the driver's gate
-  swing (0.38 V at ss_cold, 0.58 V at ff_cold), so no shift of the code scale serves both ends.
-- **Range crossing ss_hot_low** (ss, 0.95 V, 85 °C): 0 dBm near code 27.4, a code margin of
-  −0.36 dB, interpolated between the pa bench's codes.
-- **Detector recovery from a 6 dB step down**: 108 mV of det − rep after 45 ns at ff_cold. In
-  the search this leaves about 0.25 dB of error at the decision after the first step.
-- **Schematic code room at ff_cold**: −0.30 dB. The driver is sized for the extracted core,
-  on which the row is met.
-- **Efficiency budget of 22 %** on the schematic at every corner: 21.5 % at ff_cold.
-- **Design map agreement at tt**: the map predicts 21.3 % at its own point against 25.4 % for
-  the built stage.
-- **vdd18 at 1.98 V with a cold die**, inside the operating range but at no CI corner. The
-  DAC's step rises with vdd18, the landing falls by two to three codes, and H2 rises. The
-  whole bench on the extracted core gives −18.5 dBc at tt, 1.0 V, −20 °C (code 12), and
-  −19.3 dBc with a code room of −0.30 dB at ff with resistors and capacitors low, 1.05 V,
-  −20 °C (code 8). ``make sweep`` misses H2 at 12 of its 72 points.
-- **Stretch rows**: 30 % efficiency and −25 dBc of H2 at tt are missed.
+  that starts 400 ns after en leaves the search unclipped at a high code, and VDS reaches
+  2.03 V at ff_cold_hi18. A carrier that is missing through the search now ends clipped at
+  code 8, below every corner's landing.
+- **vdd18 at 1.98 V with a cold die**: H2 −19.1 dBc at tt, 1.0 V, −20 °C, and −17.8 dBc with
+  resistors and capacitors low (whole bench, extracted core). The driver still takes en at
+  the vdd18 level (E2).
+- **Detector systematic error** with −22 dBc harmonics (−0.16 to +0.19 dB against ±0.06 dB)
+  and its recovery from a 6 dB step at ff_hot (−0.057 dB against 0.05 dB).
+- **Efficiency budget of 22 %**: 20.2 % at ff_hot and 21.7 % at ff_cold on the extracted core.
+- **Range record**: the mismatch run and the widened sweep are incomplete, and the crossing at
+  ss, 0.95 V, 85 °C lands near code 27 with little room.
+- **Stretch rows**: 30 % efficiency at tt and −25 dBc of H2 at tt and ff_cold_hi18, and of H3
+  at ff_cold, are missed.

@@ -246,9 +246,10 @@ built yet. Every open item is on ``signoff/pending``.
        late carrier, which leaves the search unclipped at a high code, is not solved. The
        RF-driven foot brought it to 1.94 V at ff_cold_hi18 but was not kept (E1), and a carrier
        check before the search (B1) is not built.
-     - ``whole_missing`` and ``whole_missing_high`` at the five corners, the logic bench's
-       missing-carrier case at every corner (README). ``whole_late`` at the five corners (open,
-       listed with its figure).
+     - ``whole_missing`` and ``whole_missing_high`` at the five corners: code 8 and clipped
+       everywhere, at most 1.87 V of VDS once the carrier arrives (ff_cold_hi18, extracted
+       core, met). The logic bench's missing-carrier case at every corner (met). ``whole_late``
+       at the five corners: 2.03 V at ff_cold_hi18 and 2.00 V at ff_cold (open, listed).
    * - E6
      - The map predicted 21.3 % for its own 53.5 µm point against 25.4 % for the built 40 µm
        stage, and its choice at tt predicted 19.6 % at ss_cold and 17.8 % at ff_hot while it

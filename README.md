@@ -51,7 +51,7 @@ longer reach 0 dBm at ss_cold (`doc/architecture.rst`).
 ## Results
 
 The table below comes from two runs on this tree in ngspice 45. The extracted column is the
-`signoff run` of `.ci/run` on a clean clone (commit 2f789e2), in which pa_core is the
+`signoff run` of `.ci/run` on a clean clone (commit ae43fcc, 44.7 min on 8 cores), in which pa_core is the
 capacitance extraction of the drawn core and every other block is schematic. The schematic
 column is `signoff sim signoff/adamant_wren.toml whole --schematic` at the five corners
 (estimated wire loads between blocks). No figure in this table comes from the model.
@@ -78,8 +78,9 @@ efficiency at ff_hot (20.2 %) and in H2 and code room at ff_cold_hi18. The same 
   −0.162 to +0.186 dB over the five corners (schematic), against a ±0.06 dB budget (open).
 - Goals: worst landing plus 3σ is 0.42 + 0.28 = 0.70 dB (met); the code margin is
   0.04 − 0.28 = −0.24 dB at ff_cold_hi18 (open).
-- Carrier faults: a carrier 400 ns after en gives 2.03 V of VDS at ff_cold_hi18 and 2.00 V at
-  ff_cold, and a carrier arriving after a clipped search 1.99 V at ff_cold_hi18 (open).
+- Carrier faults: a search with no carrier ends clipped at code 8 at every corner, and a
+  carrier arriving afterwards gives at most 1.87 V of VDS (ff_cold_hi18, rf_in held high). A
+  carrier 400 ns after en gives 2.03 V at ff_cold_hi18 and 2.00 V at ff_cold (open).
 - Model agreement 0.172 dB at tt (row met), the model's code step 20.9 mV at tt, logic bench
   0 failures and 0 unknown outputs over the five corners' parameter files.
 - vdd18 and the driver, whole bench at tt, 1.0 V, −20 °C (extracted core, trip +0.20 dB):
@@ -91,46 +92,85 @@ efficiency at ff_hot (20.2 %) and in H2 and code room at ff_cold_hi18. The same 
   24.8 % against 25.0 % on the whole bench; with efficiency held at every corner the tt map
   finds no point of its own.
 
-The crossings and the whole-bench mismatch below were run before this tree's DAC, detector
-and five corners, and were not rerun.
-
 ### Range crossings
 
-`make crossings` on the extracted core (pa bench at fixed codes, dac, detector_mc without
-samples, comparator). The code of 0 dBm and the code margin are interpolated by hand between the
-pa bench's codes 8, 12, 16, 20, 24, 28 and 31, with the room as the whole bench's code_room
-computes it less 3 × 0.150 dB, so they are estimates and no row judges them. The DAC step and
-the detector trip error are the benches' own figures.
+`make crossings` on this tree, extracted core, outside CI (pa bench at fixed codes, dac,
+detector_mc without samples, comparator). The pa bench runs were repeated once on their own,
+because the first ones timed out on a loaded machine. The code of 0 dBm is interpolated by
+hand between the pa bench's codes 8, 12, 16, 20, 24, 28 and 31, so it is an estimate and no row
+judges it. The pa bench reads about 0.3 dB above the whole bench at the same code, so the whole
+bench lands one to two codes higher.
 
-| Crossing | 0 dBm near code | Code margin with 3σ threshold (dB) | DAC smallest step (mV) | Detector trip error (dB) |
-|---|---|---|---|---|
-| ss_hot_low (ss, 0.95 V, 85 °C, RC high) | 27.4 | −0.36 (open) | 13.8 | −0.06 |
-| ff_hot_low (ff, 0.95 V, 85 °C, RC low) | 20.9 | +1.04 | 20.4 | +0.02 |
-| ss_rc_low (ss, 0.95 V, −20 °C, RC low) | 23.6 | +0.26 | 4.5 | +0.11 |
-| rails_crossed (tt, 0.95 V, vdd18 1.98 V) | 17.3 | +1.60 | 18.5 | +0.03 |
+| Crossing | 0 dBm near code (pa bench) | Efficiency there (%) | H2 there (dBc) | DAC smallest step (mV) | Detector trip error (dB) |
+|---|---|---|---|---|---|
+| ss_hot_low (ss, 0.95 V, 85 °C, RC high) | 25.5 | 23.3 | −31.8 | 18.2 | −0.08 |
+| ff_hot_low (ff, 0.95 V, 85 °C, RC low) | 20.6 | 23.8 | −22.4 | 21.0 | +0.08 |
+| ss_rc_low (ss, 0.95 V, −20 °C, RC low) | 21.1 | 25.3 | −24.1 | 16.1 | +0.16 |
+| rails_crossed (tt, 0.95 V, vdd18 1.98 V) | 17.6 | 27.4 | −20.4 | 19.4 | +0.04 |
 
-The comparator decides in 0.6 to 1.3 ns at every crossing.
+ss_hot_low is the weakest point of the range. With the pa bench's offset its whole-bench
+landing lies near code 27, inside the window, but its room to code 30 is near the 3σ of bias
+mismatch, so it stays listed.
 
 ### Whole-bench mismatch
 
-`make mismatch` on the extracted core (`signoff sim benches/mismatch.toml whole`, 8 fixed-seed
-mismatch samples at each of ss_cold and ff_cold, outside CI). Every sample lands inside codes 8
-to 30 and within 0 dBm ± 1 dB, and its worst landing within one code step stays within 1 dB.
+`make mismatch` on this tree, extracted core (`signoff sim benches/mismatch.toml whole`,
+8 fixed-seed mismatch samples at each of ss_cold and ff_cold_hi18, outside CI). Eight of the
+sixteen samples did not finish within the bench's 40 minutes, because the machine was running
+the sweep and the crossings at the same time (about three processes a core). They are listed
+as not run; they were not rerun for lack of time.
 
-| Sample | ss_cold code | ss_cold dBm | ss_cold worst (dB) | ff_cold code | ff_cold dBm | ff_cold worst (dB) |
-|---|---|---|---|---|---|---|
-| nominal | 25 | 0.08 | 0.26 | 9 | −0.37 | 0.78 |
-| 1 | 24 | −0.15 | 0.33 | 10 | −0.02 | 0.35 |
-| 2 | 24 | 0.02 | 0.18 | 9 | −0.19 | 0.62 |
-| 3 | 24 | 0.01 | 0.18 | 9 | −0.30 | 0.68 |
-| 4 | 24 | 0.15 | 0.30 | 9 | −0.19 | 0.58 |
-| 5 | 26 | 0.08 | 0.23 | 10 | −0.18 | 0.50 |
-| 6 | 24 | 0.11 | 0.27 | 9 | −0.25 | 0.66 |
-| 7 | 24 | −0.10 | 0.26 | 9 | −0.49 | 0.91 |
-| 8 | 24 | 0.06 | 0.22 | 10 | 0.08 | 0.40 |
+| Sample | ss_cold code | dBm | worst (dB) | code room (dB) | ff_cold_hi18 code | dBm | worst (dB) | code room (dB) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 24 | 0.09 | 0.24 | 0.63 | 9 | 0.02 | 0.38 | 0.04 |
+| 1 | 24 | 0.09 | 0.24 | 0.63 | not run | | | |
+| 2 | 25 | 0.25 | 0.41 | 0.50 | not run | | | |
+| 3 | 24 | 0.02 | 0.18 | 0.64 | not run | | | |
+| 4 | 24 | 0.17 | 0.31 | 0.58 | not run | | | |
+| 5 | 25 | 0.14 | 0.31 | 0.52 | not run | | | |
+| 6 | 24 | 0.06 | 0.21 | 0.66 | not run | | | |
+| 7 | not run | | | | 9 | 0.06 | 0.44 | 0.04 |
+| 8 | not run | | | | 9 | 0.07 | 0.43 | 0.04 |
 
-The worst sample, ff_cold sample 7, lands at code 9 with 0.91 dB within one code step, which
-leaves 0.09 dB to the 1 dB limit.
+Every sample that ran lands inside codes 8 to 30, within 0 dBm ± 1 dB and with its worst
+landing within 0.44 dB. The code room of the row is computed from the bias_mc rows' spread,
+not from the sample, so it moves only with the landing's code and step.
+
+### Supply and temperature sweep
+
+`make sweep` was widened to six process corners (tt and ss with resistors and capacitors low
+added), 108 points of the model with the FSM in Icarus. The model has no threshold error, so
+these landings trip exactly at 0 dBm. On this tree the sweep did not complete: the model_fit
+block runs finished at 100 of the 108 points (the six ss_rc_high points at 85 °C and two
+ss_rc_low points at −20 °C, 0.95 V timed out on the loaded machine), so `make sweep` stopped
+and `doc/sweep.rst` still holds the earlier 72-point run. The FSM around the model was then run
+by hand, with the sweep's own bench (`benches/sweep_tb.sv`), at 48 of the fitted points (all
+of tt and tt_rc_low, 12 of ss_rc_high). The ss_rc_low, ff_rc_low and ff_rc_high rows were not
+evaluated.
+
+- Landing: every one of the 48 points lands inside codes 8 to 30 within 0 dBm ± 1 dB. The lowest
+  code is 10 (tt and tt_rc_low, 1.05 V, vdd18 1.98 V, −20 °C), and the largest worst landing
+  within one code step 0.73 dB (tt_rc_low, 1.05 V, 1.62 V, −20 °C).
+- Efficiency: at least 22.1 % (ss_rc_high, 1.05 V, 1.62 V, 27 °C).
+- H2: 19 of the 48 points miss −20 dBc, every one at vdd18 1.98 V or, with resistors and
+  capacitors low, at −20 °C. The worst is −17.0 dBc at tt_rc_low, 1.0 V, 1.98 V, −20 °C.
+- H3: at most −24.0 dBc.
+
+Confirmation on the whole bench (extracted core, outside CI), at the worst H2 point, tt_rc_low,
+1.0 V, vdd18 1.98 V, −20 °C: code 13, −0.16 dBm, worst landing 0.50 dB, 26.0 %, H2 −17.8 dBc,
+H3 −30.8 dBc, VDS 1.71 V. The H2 miss is confirmed (it follows the driver's vdd18 path, E2). The
+worst points of the other rows were not confirmed on the whole bench in this run.
+
+### Bias path with an RF-driven foot
+
+The plan in `doc/architecture.rst` replaced the static foot by a two-finger foot AC-coupled to
+the gate, with a 30-unit pedestal and R_B halved. It was reviewed (B1 to B4 in
+`doc/design_review.rst`), built and drawn (DRC clean, LVS match). On the schematic pa bench the
+five CI corners landed within codes 12.6 to 20.9 at 0.15 to 0.21 dB a code. On the extracted
+core (whole bench, outside CI) tt landed at code 13, ff_cold at 9 and ff_cold_hi18 at 7 (code
+room −0.35 dB), ss_cold clipped with every decision low, and ff_hot stopped on a timestep
+error. The foot clamps the gate's peak, so the weak corners saturate near 0 dBm. The path was
+not kept, and E1 stays open with its three attempts in the design notes.
 
 ## Getting started
 
