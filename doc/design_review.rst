@@ -301,16 +301,16 @@ built yet. Every open item is on ``signoff/pending``.
        of VDS there, and up to 2.28 V in the arrival transient at code 30.
      - high
      - A carrier check before the search (a low-floor comparison at code 0, with a time-out
-       that ends at code 0). Not built. The RF-driven foot narrows the excess, since code 28
-       now lies about 1.5 to 2.5 dB above the strongest landings rather than 4 dB.
+       that ends at code 0). Not built. The RF-driven foot narrowed the excess, since code 28
+       lay about 1.5 to 2.5 dB above its strongest landings, but it was not kept (E1).
      - ``whole_late`` at the five corners (open, listed). On the RF-driven foot, before it was
        dropped: 1.94 V at ff_cold_hi18 (extracted core).
    * - B2
      - The plan's stress budget was taken at the landing, while the search tries codes above
        it. In the reviewer's stage, landing at 18.5, the trial at 24 gave 2.02 V.
      - medium
-     - The stress row is judged from en over every trial. The pedestal puts the first trial,
-       code 16, within five codes of the strongest landing.
+     - The stress row is judged from en over every trial. In the RF-driven foot the pedestal
+       put the first trial, code 16, within five codes of the strongest landing.
      - ``pa`` on the schematic: 1.80 V at code 16 at ff_cold_hi18. The path was not kept (E1).
        For the built static foot, ``whole`` judges VDS from en over every trial at the five CI
        corners (extracted core, README).
@@ -319,8 +319,8 @@ built yet. Every open item is on ``signoff/pending``.
        C_B rather than the plan's 4 ns. An 8-code step at ss_cold then leaves 2.5 mV (about
        0.06 dB) at the decision.
      - medium
-     - C_B is 1 pF (the old foot capacitor's MIM, reconnected), about 9.5 ns with the gate
-       node, and the first decision comes at least 150 ns after en.
+     - C_B was cut to 1 pF (the old foot capacitor's MIM, reconnected), about 9.5 ns with the
+       gate node, and the first decision comes at least 150 ns after en.
      - The whole bench on the RF-driven foot's extraction landed within 0.07 dB of 0 dBm at
        tt, ff_cold and ff_cold_hi18 (settling was not measured at each decision). The path was
        not kept (E1).
