@@ -388,54 +388,116 @@ Range record
 Every run below is on this tree, extracted core, outside CI, with the README giving the same
 record in full.
 
-*Crossings* (``make crossings``, pa bench at fixed codes, 0 dBm interpolated between codes, so
-an estimate). The pa bench reads about 0.3 dB above the whole bench at the same code.
+*Crossings* on the whole bench (``signoff sim benches/crossings.toml whole``). The code
+margin is the code room less 3σ of the threshold error (0.28 dB).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 11 11 11 11 11 11
 
    * - Crossing
-     - 0 dBm near code
+     - Code
+     - dBm
      - Efficiency (%)
      - H2 (dBc)
-     - Trip error (dB)
+     - VDS (V)
+     - Code margin (dB)
    * - ss, 0.95 V, 85 °C, RC high
-     - 25.5
-     - 23.3
-     - −31.8
-     - −0.08
+     - 27
+     - −0.04
+     - 22.7
+     - −35.7
+     - 1.56
+     - −0.15
    * - ff, 0.95 V, 85 °C, RC low
-     - 20.6
-     - 23.8
-     - −22.4
-     - +0.08
+     - 23
+     - 0.07
+     - 24.2
+     - −24.5
+     - 1.62
+     - 0.73
    * - ss, 0.95 V, −20 °C, RC low
-     - 21.1
-     - 25.3
-     - −24.1
-     - +0.16
+     - 25
+     - 0.10
+     - 25.4
+     - −28.1
+     - 1.65
+     - 0.30
    * - tt, 0.95 V, vdd18 1.98 V
-     - 17.6
+     - 19
+     - 0.07
      - 27.4
-     - −20.4
-     - +0.04
+     - −21.4
+     - 1.64
+     - 2.08
 
-*Mismatch* (``make mismatch``, 8 fixed-seed samples at each of ss_cold and ff_cold_hi18).
-Eight of the sixteen samples did not finish within the bench's 40 minutes on a loaded machine
-and were not rerun (ss_cold samples 7 and 8, ff_cold_hi18 samples 1 to 6). The eight that ran
-land at codes 24 and 25 (ss_cold) and 9 (ff_cold_hi18), within −0.0 to +0.25 dBm, with a worst
-landing of at most 0.44 dB.
+``make crossings`` (pa bench at fixed codes, DAC, detector and comparator) puts 0 dBm near
+codes 25.5, 20.6, 21.1 and 17.6 and the detector's trip error at −0.08 to +0.16 dB there.
 
-*Sweep* (``make sweep`` widened to six process corners, model with the FSM, no threshold
-error). The block fits finished at 100 of 108 points and the FSM around the model ran at 48
-(tt, tt with resistors and capacitors low, 12 of ss with both high). Every one of the 48 lands
-within the window and 0 dBm ± 1 dB, with at least 22.1 % and H3 at most −24.0 dBc. H2 misses
-−20 dBc at 19 points, all at vdd18 1.98 V or cold with resistors and capacitors low, worst
-−17.0 dBc at tt with both low, 1.0 V, 1.98 V, −20 °C.
+*Mismatch* (``make mismatch``, 8 fixed-seed samples at each of ss_cold and ff_cold_hi18,
+extracted core). Fifteen samples finished. They land at codes 24 and 25 (ss_cold) and 9
+(ff_cold_hi18), within −0.10 to +0.25 dBm, with a worst landing of at most 0.48 dB and VDS of
+at most 1.89 V. ff_cold_hi18 sample 3 landed at code 9 and then stopped on a timestep error in
+the forced-code window, so its power was not measured. ff_cold_hi18 sample 2 gives H2
+−19.9 dBc. Every sample is listed in the README.
 
-*Confirmation* on the whole bench at that worst H2 point: code 13, −0.16 dBm, 26.0 %, H2
-−17.8 dBc, VDS 1.71 V. The worst points of the other rows were not confirmed.
+*Sweep* (``make sweep``, six process corners by three vdd_pa, two vdd18 and three
+temperatures, 108 points, model with the FSM, no threshold error). Every point lands unclipped
+at codes 8 to 25 within −0.34 to 0.00 dBm, with at least 20.8 % and H3 at most −22.6 dBc.
+H2 misses −20 dBc at 32 points, all at vdd18 1.98 V or −20 °C, worst −16.8 dBc at ss with
+resistors and capacitors low, 1.05 V, 1.98 V, −20 °C.
+
+*Confirmation* of each row's worst sweep point on the whole bench (extracted core, one run
+each, or the CI run or crossing run at the same conditions):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 10 10 10 10
+
+   * - Row
+     - Point
+     - Code
+     - dBm
+     - Figure
+     - Limit
+   * - Worst landing
+     - tt, RC low, 1.05 V, 1.62 V, −20 °C
+     - 13
+     - 0.11
+     - 0.46 dB
+     - ≤ 1 dB
+   * - Power error
+     - ff, RC high, 0.95 V, 1.62 V, −20 °C
+     - 14
+     - 0.16
+     - 0.16 dBm
+     - ± 1 dBm
+   * - Stress
+     - ff, RC low, 1.05 V, 1.98 V, −20 °C
+     - 9
+     - 0.02
+     - 1.89 V
+     - ≤ 1.95 V
+   * - Efficiency
+     - ff, RC high, 1.05 V, 1.62 V, 85 °C
+     - 18
+     - −0.20
+     - 20.2 %
+     - ≥ 20 %
+   * - H2
+     - ss, RC low, 1.05 V, 1.98 V, −20 °C
+     - 15
+     - 0.05
+     - −18.0 dBc
+     - ≤ −20 dBc
+   * - H3
+     - ff, RC low, 1.05 V, 1.62 V, −20 °C
+     - 10
+     - 0.05
+     - −23.5 dBc
+     - ≤ −20 dBc
+
+The H2 miss is confirmed, and every other row holds at its worst point.
 
 Curves
 ------
@@ -444,7 +506,7 @@ Curves
 runs the transistor pa circuit (driver, DAC, extracted core and inductor at a fixed code, with
 the detector's input as a capacitor) at every code beside the model. In this run the ff_cold
 model bench timed out on a loaded machine and was rerun on its own before drawing. ``make
-sweep`` drew the fourth in its earlier 72-point run, and ``layout/plot_layout.py`` the last.
+sweep`` drew the fourth, and ``layout/plot_layout.py`` the last.
 
 .. figure:: plots/pout_vs_code.png
 
@@ -465,10 +527,9 @@ sweep`` drew the fourth in its earlier 72-point run, and ``layout/plot_layout.py
 
 .. figure:: plots/sweep_landing.png
 
-   Calibrated output power and final code over vdd_pa, vdd18 and temperature at four process
-   corners, from the model with the FSM (``make sweep``, the earlier 72-point run, made before
-   the DAC's resizing). The table is in ``doc/sweep.rst``. The widened grid did not complete on
-   this tree (range record above).
+   Calibrated output power and final code over vdd_pa, vdd18 and temperature at six process
+   corners, from the model with the FSM (``make sweep``, 108 points, this tree). The table is
+   in ``doc/sweep.rst``.
 
 .. figure:: plots/pa_core_layout.png
 
@@ -500,7 +561,8 @@ Every item below is on ``signoff/pending`` with its figure.
 - **Detector systematic error** with −22 dBc harmonics (−0.16 to +0.19 dB against ±0.06 dB)
   and its recovery from a 6 dB step at ff_hot (−0.057 dB against 0.05 dB).
 - **Efficiency budget of 22 %**: 20.2 % at ff_hot and 21.7 % at ff_cold on the extracted core.
-- **Range record**: the mismatch run and the widened sweep are incomplete, and the crossing at
-  ss, 0.95 V, 85 °C lands near code 27 with little room.
+- **Range record**: one mismatch sample (ff_cold_hi18, sample 3) stopped on a timestep error
+  after its landing, and the crossing at ss, 0.95 V, 85 °C lands at code 27 with a code margin
+  of −0.15 dB (whole bench).
 - **Stretch rows**: 30 % efficiency at tt and −25 dBc of H2 at tt and ff_cold_hi18, and of H3
   at ff_cold, are missed.

@@ -112,6 +112,12 @@ Benches
   resistive feedback, which has no second stable state.
 - **A self-biased input alone skewed the duty at the gate** to about 61 % and lowered the gate
   fundamental. Fix: the 150 kΩ pull-down brings the duty back to about 52 %.
+- **One mismatch sample stopped after its landing.** ``make mismatch`` at ff_cold_hi18
+  sample 3 (extracted core) ended with a timestep too small at 1.542 µs, 92 ns after the
+  second done and away from every clock edge, the code already at 9. The message names the
+  enable source, which is flat at that time, and the seven other samples and the nominal run
+  at that corner ran through. Not fixed: a change of the integration settings for one sample would make its
+  figures incomparable with the rest, so the sample is listed with its code and no power.
 - **Benches read the gate swing before the driver settled.** The driver's input bias settles in
   about 150 ns, so a 40 ns window read the core 10 dB low at ss_cold. Fix: the pa, driver and
   core benches measure from 150 ns or later.
@@ -389,6 +395,14 @@ Supply and temperature sweep
   bench first asserted that every trip near the target was in reach and counted that as a
   failure. It now takes the expected result from the model's curve, inside or beyond reach,
   and keeps the case.
+- **The tt rows of the widened sweep read the fits of tt_rc_low.** The sweep finds each
+  point's fit by its folder name, and the pattern ``tt_*`` also matched the folders of
+  tt_rc_low, whose words ``rc`` and ``low`` were skipped, so the last folder listed won and
+  some tt rows repeated tt_rc_low's figures. Fix: a folder with any word besides the swept conditions is
+  rejected, two folders for one point stop the sweep, and ``--fits`` lets the FSM run again on
+  the fits of an earlier run. The 108-point table in ``doc/sweep.rst`` was made that way from
+  the fits of the same tree. A table rebuilt with ``--from-csv`` also drew its plot from a
+  file that did not exist, and now draws it from that table.
 
 Five corners and the 1.8 V rail
 -------------------------------
@@ -578,3 +592,36 @@ RF-driven foot
   expects it at every corner. This is the second recorded attempt on the late and missing
   carrier (the first, a verify decision after the fifth, is under Logic and co-simulation). The late
   carrier itself, which leaves the search at a high code without clipping, is not solved.
+
+Efficiency budget
+-----------------
+
+The figures in this section are from the schematic pa bench (``signoff sim
+signoff/adamant_wren.toml pa --schematic``), read at the code of 0 dBm interpolated between
+finer fixed codes, with the driver chain's own power printed beside the stage's. On this bench
+the built stage gives 21.7 % at ff_hot and 22.3 % at ff_cold, and the extracted whole bench
+reads about 1.5 points lower at ff_hot (20.2 % in the CI run). The driver chain draws 1.08 mW
+of the 4.6 mW at ff_hot.
+
+- **A smaller last driver stage cost H2 at the strong corner (attempt 1, not kept).** The
+  core's last stage at 15/36 µm instead of 22.5/54 µm lowered the driver's power to 0.87 mW
+  and raised ff_hot to 23.0 % and ff_cold to 23.6 %. ff_cold_hi18 then landed at code 8.4 with
+  H2 −18.9 dBc. Cause: the slower edges at the gate narrow M1's conduction, which costs about
+  0.6 dB of H2. A smaller coupling capacitor (0.5 pF) saved almost no power, and a smaller
+  first stage cost gate swing at ss_cold (driver bench).
+- **The same stage with the driver's input bias and a larger foot (attempt 2, not kept).**
+  The driver bench showed that ff_cold_hi18's H2 follows the mean level of the first stage's
+  input, which sat 45 mV lower there than at ff_cold, because the 0.42 µm feedback switch has
+  its gate at the vdd18 level. With that switch at 4 µm, the pull-down at 750 kΩ and the foot
+  at 72 fingers, the five CI corners give 25.8 % (tt), 27.1 % (ss_cold), 22.3 % (ff_hot),
+  23.0 % (ff_cold) and 23.5 % (ff_cold_hi18), with H2 at most −20.3 dBc (ff_cold_hi18), VDS at
+  most 1.90 V at code 16 and landings at codes 9.7 to 20.5. ss_hot_low reaches 0 dBm at code
+  25.0 and tops out at +0.98 dBm. Not kept, because 22.3 % on the schematic leaves 0.3 points
+  against the 1.5 points that extraction took at ff_hot, and the core's layout, the late and
+  missing carrier benches (the pull-down sets how fast the input discharges while en is low)
+  and bias_mc with the larger foot were not run with it.
+
+Estimated by hand and not simulated: a 4.5 nH inductor gains about four points of network
+efficiency but gives up about 1.2 dB of H2 filtering, more than ff_cold_hi18 has, and an M1
+narrow enough to buy that H2 back (about 30 µm) leaves ss_hot_low short of 0 dBm. The third
+attempt has not been made. The budget stays open on ``signoff/pending``.

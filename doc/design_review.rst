@@ -173,10 +173,12 @@ built yet. Every open item is on ``signoff/pending``.
      - The code margin's spreads had never run through the loop.
      - medium
      - ``make mismatch`` runs ``whole`` with 8 fixed-seed mismatch samples at each of ss_cold
-       and ff_cold (``benches/mismatch.toml``).
-     - Run on the extracted core. All 16 samples land inside codes 8 to 30 (24 to 26 at ss_cold,
-       9 and 10 at ff_cold), within −0.49 to +0.15 dBm, with a worst landing of 0.91 dB
-       (ff_cold sample 7), met. Each sample is listed in the README.
+       and ff_cold_hi18 (``benches/mismatch.toml``).
+     - Run on the extracted core, now at ss_cold and ff_cold_hi18. Fifteen samples land inside
+       codes 8 to 30 (24 and 25 at ss_cold, 9 at ff_cold_hi18) within −0.10 to +0.25 dBm, with
+       a worst landing of at most 0.48 dB (met). ff_cold_hi18 sample 3 landed at code 9 and
+       stopped on a timestep error before its power was read (listed). Each sample is in the
+       README.
    * - D8
      - R_B and R_F at 1.0 µm and Cs at 32.33 µm a side could not be drawn by the kit's generators.
      - medium
@@ -197,8 +199,11 @@ built yet. Every open item is on ``signoff/pending``.
      - Landings of the five corners, the crossings and ``make sweep`` within 12 codes and inside
        8 to 30 with 3σ room, and the step at each CI corner's landing at most 0.25 dB (open,
        three attempts, listed). On
-       this tree the five CI corners land at codes 16, 24, 18, 10 and 9 at tt, ss_cold, ff_hot, ff_cold and ff_cold_hi18 (``whole``, extracted core), and the
-       step at ff_cold_hi18's landing is 0.369 dB.
+       this tree the five CI corners land at codes 16, 24, 18, 10 and 9 at tt, ss_cold,
+       ff_hot, ff_cold and ff_cold_hi18 (``whole``, extracted core), and the step at
+       ff_cold_hi18's landing is 0.369 dB. The crossings land at codes 19 to 27 (``whole``,
+       ss_hot_low at 27 with a code margin of −0.15 dB), so the span is 9 to 27, and ``make
+       sweep`` (model, 108 points) lands at codes 8 to 25.
    * - E2
      - en reaches the gate of the driver's 72 µm stack nfet at the vdd18 level, so the driver's
        strength follows vdd18. At tt, 1.0 V, −20 °C the whole bench landed at code 14 with H2

@@ -1,5 +1,5 @@
 # Runs the FSM around the real-number model over the supply and temperature grid.
-set usage "usage: tclsh scripts/sweep.tcl ?--cores N? ?--out DIR? ?--from-csv FILE?"
+set usage "usage: tclsh scripts/sweep.tcl ?--cores N? ?--out DIR? ?--from-csv FILE? ?--fits DIR?"
 
 proc fail {message} {
     puts stderr "make sweep: $message"
@@ -9,6 +9,7 @@ proc fail {message} {
 set cores [exec nproc]
 set out build/sweep
 set from_csv ""
+set fits ""
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     set value [lindex $argv [incr index]]
@@ -16,6 +17,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         --cores {set cores $value}
         --out {set out $value}
         --from-csv {set from_csv $value}
+        --fits {set fits $value}
         default {fail $usage}
     }
     if {$value eq ""} {fail $usage}
@@ -44,13 +46,20 @@ if {$from_csv ne ""} {
 } else {
     # FITS
     # Every grid point gets its own block runs and fit, so no parameter is carried between points.
+    # --fits takes the fits of an earlier run of this grid in place of new block runs.
+    if {$fits ne "" && [file normalize $fits] eq [file normalize $out/fit]} {
+        fail "--fits must lie outside --out, which is emptied first"
+    }
     file delete -force $out
     file mkdir $out
-    set command [list signoff sim benches/sweep.toml model_fit -j $cores --samples 0 \
-        --corner [join $processes ,] --at vdd=[join $vdd_values ,] \
-        --at temp=[join $temperatures ,] --at vdd18=[join $vdd18_values ,] --out $out/fit]
-    if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
-        fail "model_fit failed over the grid: $message"
+    if {$fits eq ""} {
+        set fits $out/fit
+        set command [list signoff sim benches/sweep.toml model_fit -j $cores --samples 0 \
+            --corner [join $processes ,] --at vdd=[join $vdd_values ,] \
+            --at temp=[join $temperatures ,] --at vdd18=[join $vdd18_values ,] --out $fits]
+        if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
+            fail "model_fit failed over the grid: $message"
+        }
     }
 
     # FSM AROUND THE MODEL
@@ -59,14 +68,15 @@ if {$from_csv ne ""} {
         fail "cannot compile the sweep bench: $message"
     }
 
-    # A run folder is named PROCESS_NAME_VALUE_NAME_VALUE for the swept conditions.
+    # A run folder is named PROCESS_NAME_VALUE_NAME_VALUE for the swept conditions. Any other
+    # word rejects the folder, because tt_* also globs the folders of tt_rc_low.
     proc conditions {folder process} {
         set words [split [string range $folder [string length ${process}_] end] _]
         set result {}
+        if {[llength $words] % 2} {return {}}
         foreach {name value} $words {
-            if {$name in {vdd temp vdd18} && [string is double -strict $value]} {
-                dict set result $name $value
-            }
+            if {$name ni {vdd temp vdd18} || ![string is double -strict $value]} {return {}}
+            dict set result $name $value
         }
         return $result
     }
@@ -76,16 +86,19 @@ if {$from_csv ne ""} {
             foreach vdd18 $vdd18_values {
                 foreach temp $temperatures {
                     set match ""
-                    foreach candidate [glob -nocomplain -directory $out/fit/spec/model_fit "${process}_*"] {
+                    foreach candidate [glob -nocomplain -directory $fits/spec/model_fit "${process}_*"] {
                         set conditions [conditions [file tail $candidate] $process]
                         if {[dict size $conditions] == 3 && [dict get $conditions vdd] == $vdd
                                 && [dict get $conditions temp] == $temp
                                 && [dict get $conditions vdd18] == $vdd18} {
+                            if {$match ne ""} {
+                                fail "two model_fit runs for one point: $match and $candidate"
+                            }
                             set match $candidate
                         }
                     }
                     if {$match eq ""} {
-                        fail "no model_fit run for $process, vdd $vdd, vdd18 $vdd18, $temp C under $out/fit"
+                        fail "no model_fit run for $process, vdd $vdd, vdd18 $vdd18, $temp C under $fits"
                     }
                     set params $match/$params_name
                     if {![file exists $params]} {
@@ -157,6 +170,7 @@ foreach line $text {puts $rst $line}
 close $rst
 
 puts "make sweep: [llength $rows] points, $met met every row the model estimates; table in doc/sweep.rst"
-if {[catch {exec python3 scripts/plot_sweep.py $out/sweep.csv doc/plots/sweep_landing.png} message]} {
+set table [expr {$from_csv ne "" ? $from_csv : "$out/sweep.csv"}]
+if {[catch {exec python3 scripts/plot_sweep.py $table doc/plots/sweep_landing.png} message]} {
     fail "cannot draw the landing plot: $message"
 }

@@ -108,58 +108,90 @@ bench lands one to two codes higher.
 | ss_rc_low (ss, 0.95 V, −20 °C, RC low) | 21.1 | 25.3 | −24.1 | 16.1 | +0.16 |
 | rails_crossed (tt, 0.95 V, vdd18 1.98 V) | 17.6 | 27.4 | −20.4 | 19.4 | +0.04 |
 
-ss_hot_low is the weakest point of the range. With the pa bench's offset its whole-bench
-landing lies near code 27, inside the window, but its room to code 30 is near the 3σ of bias
-mismatch, so it stays listed.
+The whole bench at the four crossings (`signoff sim benches/crossings.toml whole --samples 0`,
+extracted core, outside CI, 24 min on 4 cores):
+
+| Crossing | Code | dBm | Worst (dB) | Step (dB) | Efficiency (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) | Code margin (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 27 | −0.04 | 0.17 | 0.14 | 22.7 | −35.7 / −32.5 | 1.56 | 0.13 | −0.15 |
+| ff_hot_low | 23 | 0.07 | 0.26 | 0.19 | 24.2 | −24.5 / −26.6 | 1.62 | 1.01 | 0.73 |
+| ss_rc_low | 25 | 0.10 | 0.29 | 0.19 | 25.4 | −28.1 / −30.1 | 1.65 | 0.58 | 0.30 |
+| rails_crossed | 19 | 0.07 | 0.32 | 0.25 | 27.4 | −21.4 / −32.8 | 1.64 | 2.36 | 2.08 |
+
+The code margin is the code room less 3σ of the threshold error (0.28 dB, `detector_mc` in the
+CI run). Every crossing lands inside the window and meets the power, efficiency, harmonic and
+stress limits. ss_hot_low lands at code 27 and misses the code margin by 0.15 dB, so with
+ff_cold_hi18 at code 9 the landings span codes 9 to 27 (E1, open).
 
 ### Whole-bench mismatch
 
 `make mismatch` on this tree, extracted core (`signoff sim benches/mismatch.toml whole`,
-8 fixed-seed mismatch samples at each of ss_cold and ff_cold_hi18, outside CI). Eight of the
-sixteen samples did not finish within the bench's 40 minutes, because the machine was running
-the sweep and the crossings at the same time (about three processes a core). They are listed
-as not run; they were not rerun for lack of time.
+8 fixed-seed mismatch samples at each of ss_cold and ff_cold_hi18, outside CI, 51 min on
+8 cores with the machine otherwise near idle). Fifteen of the sixteen samples finished.
+ff_cold_hi18 sample 3 landed at code 9 (VDS 1.88 V up to then) and then stopped at 1.542 µs,
+inside the forced-code window after the second wake-up, with a timestep too small at the
+enable source. Its power, worst landing and code room were not measured, so the mismatch rows
+are not measured and the sample stays listed.
 
-| Sample | ss_cold code | dBm | worst (dB) | code room (dB) | ff_cold_hi18 code | dBm | worst (dB) | code room (dB) |
-|---|---|---|---|---|---|---|---|---|
-| nominal | 24 | 0.09 | 0.24 | 0.63 | 9 | 0.02 | 0.38 | 0.04 |
-| 1 | 24 | 0.09 | 0.24 | 0.63 | not run | | | |
-| 2 | 25 | 0.25 | 0.41 | 0.50 | not run | | | |
-| 3 | 24 | 0.02 | 0.18 | 0.64 | not run | | | |
-| 4 | 24 | 0.17 | 0.31 | 0.58 | not run | | | |
-| 5 | 25 | 0.14 | 0.31 | 0.52 | not run | | | |
-| 6 | 24 | 0.06 | 0.21 | 0.66 | not run | | | |
-| 7 | not run | | | | 9 | 0.06 | 0.44 | 0.04 |
-| 8 | not run | | | | 9 | 0.07 | 0.43 | 0.04 |
+| Sample | ss_cold code | dBm | worst (dB) | H2 (dBc) | ff_cold_hi18 code | dBm | worst (dB) | H2 (dBc) | VDS (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 24 | 0.09 | 0.24 | −31.6 | 9 | 0.02 | 0.38 | −20.0 | 1.89 |
+| 1 | 24 | 0.09 | 0.24 | −33.0 | 9 | −0.03 | 0.40 | −20.2 | 1.88 |
+| 2 | 25 | 0.25 | 0.41 | −31.1 | 9 | 0.06 | 0.42 | −19.9 | 1.88 |
+| 3 | 24 | 0.02 | 0.18 | −31.3 | 9 | stopped | | | 1.88 |
+| 4 | 24 | 0.17 | 0.31 | −32.6 | 9 | 0.08 | 0.48 | −20.1 | 1.89 |
+| 5 | 25 | 0.14 | 0.31 | −33.4 | 9 | −0.10 | 0.46 | −20.0 | 1.88 |
+| 6 | 24 | 0.06 | 0.21 | −31.9 | 9 | −0.04 | 0.41 | −20.1 | 1.88 |
+| 7 | 24 | 0.20 | 0.34 | −33.7 | 9 | 0.06 | 0.44 | −20.3 | 1.89 |
+| 8 | 24 | 0.16 | 0.32 | −34.3 | 9 | 0.07 | 0.43 | −20.4 | 1.89 |
 
-Every sample that ran lands inside codes 8 to 30, within 0 dBm ± 1 dB and with its worst
-landing within 0.44 dB. The code room of the row is computed from the bias_mc rows' spread,
-not from the sample, so it moves only with the landing's code and step.
+Every sample lands inside codes 8 to 30 (24 or 25 at ss_cold, 9 at ff_cold_hi18), and every
+measured one within 0 dBm ± 1 dB with its worst landing within 0.48 dB. The code room stays
+0.50 to 0.66 dB at ss_cold and 0.036 to 0.040 dB at ff_cold_hi18, which is less than 3σ of the
+threshold error (code_margin_db, open). ff_cold_hi18 sample 2 misses the H2 limit at
+−19.9 dBc, at the corner whose nominal H2 is −20.0 dBc (E2, open). The efficiency of the
+samples lies between 24.2 and 25.2 % at ss_cold and 23.1 and 23.8 % at ff_cold_hi18.
 
 ### Supply and temperature sweep
 
-`make sweep` was widened to six process corners (tt and ss with resistors and capacitors low
-added), 108 points of the model with the FSM in Icarus. The model has no threshold error, so
-these landings trip exactly at 0 dBm. On this tree the sweep did not complete: the model_fit
-block runs finished at 100 of the 108 points (the six ss_rc_high points at 85 °C and two
-ss_rc_low points at −20 °C, 0.95 V timed out on the loaded machine), so `make sweep` stopped
-and `doc/sweep.rst` still holds the earlier 72-point run. The FSM around the model was then run
-by hand, with the sweep's own bench (`benches/sweep_tb.sv`), at 48 of the fitted points (all
-of tt and tt_rc_low, 12 of ss_rc_high). The ss_rc_low, ff_rc_low and ff_rc_high rows were not
-evaluated.
+`make sweep` on this tree covers six process corners (tt, ss and ff with resistors and
+capacitors high or low, tt with both low) at three vdd_pa, two vdd18 and three temperatures,
+108 points of the model with the FSM in Icarus, each point fitted from its own block runs on
+the extracted core. The block runs took 63 min on 6 cores and the FSM 15 min, which was run
+again from the same fits with `--fits` after a folder-matching error (design notes). The model
+has no threshold error, so these landings trip exactly at 0 dBm. The table is in
+`doc/sweep.rst`.
 
-- Landing: every one of the 48 points lands inside codes 8 to 30 within 0 dBm ± 1 dB. The lowest
-  code is 10 (tt and tt_rc_low, 1.05 V, vdd18 1.98 V, −20 °C), and the largest worst landing
-  within one code step 0.73 dB (tt_rc_low, 1.05 V, 1.62 V, −20 °C).
-- Efficiency: at least 22.1 % (ss_rc_high, 1.05 V, 1.62 V, 27 °C).
-- H2: 19 of the 48 points miss −20 dBc, every one at vdd18 1.98 V or, with resistors and
-  capacitors low, at −20 °C. The worst is −17.0 dBc at tt_rc_low, 1.0 V, 1.98 V, −20 °C.
-- H3: at most −24.0 dBc.
+- Landing: every point lands unclipped inside codes 8 to 25, within −0.34 to 0.00 dBm, and
+  within 0.73 dB one code step away (tt_rc_low, 1.05 V, vdd18 1.62 V, −20 °C).
+- Efficiency: at least 20.8 % (ff_rc_high, 1.05 V, 1.62 V, 85 °C), below 22 % at 9 points.
+- H2: 32 of the 108 points miss −20 dBc, every one at vdd18 1.98 V or at −20 °C. The worst is
+  −16.8 dBc (ss_rc_low, 1.05 V, 1.98 V, −20 °C). These are the only misses (76 points met).
+- H3: at most −22.6 dBc (ff_rc_low, 1.05 V, 1.62 V, −20 °C).
 
-Confirmation on the whole bench (extracted core, outside CI), at the worst H2 point, tt_rc_low,
-1.0 V, vdd18 1.98 V, −20 °C: code 13, −0.16 dBm, worst landing 0.50 dB, 26.0 %, H2 −17.8 dBc,
-H3 −30.8 dBc, VDS 1.71 V. The H2 miss is confirmed (it follows the driver's vdd18 path, E2). The
-worst points of the other rows were not confirmed on the whole bench in this run.
+The worst sweep point of each row was run on the whole bench (`signoff sim benches/sweep.toml
+whole --corner P --at vdd=V --at vdd18=V --at temp=T --samples 0`, extracted core, outside CI,
+one run each). Three of the points are CI corners or crossings, whose runs are cited. The model
+has no VDS, so the stress points are the two with the lowest code.
+
+| Row | Point (process, vdd_pa, vdd18, temp) | Model code / figure | Whole code | dBm | Worst (dB) | Eff. (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| Worst landing | tt_rc_low, 1.05, 1.62, −20 | 11 / 0.73 dB | 13 | 0.11 | 0.46 | 23.7 | −21.3 / −25.4 | 1.79 | 1.33 |
+| Largest power error | ff_rc_high, 0.95, 1.62, −20 | 12 / −0.34 dBm | 14 | 0.16 | 0.42 | 25.6 | −25.2 / −26.8 | 1.59 | 1.24 |
+| Lowest code, stress | ff_rc_low, 1.05, 1.98, −20 (ff_cold_hi18, CI) | 8 | 9 | 0.02 | 0.38 | 23.5 | −20.0 / −25.1 | 1.89 | 0.04 |
+| Lowest code, stress | ff_rc_high, 1.05, 1.98, −20 | 8 | 9 | 0.00 | 0.39 | 22.7 | −22.9 / −26.8 | 1.80 | 0.04 |
+| Highest code | ss_rc_high, 0.95, 1.62, 85 (ss_hot_low crossing) | 25 | 27 | −0.04 | 0.17 | 22.7 | −35.7 / −32.5 | 1.56 | 0.13 |
+| Efficiency | ff_rc_high, 1.05, 1.62, 85 (ff_hot, CI) | 18 / 20.8 % | 18 | −0.20 | 0.42 | 20.2 | −27.8 / −26.4 | 1.74 | 1.95 |
+| H2 | ss_rc_low, 1.05, 1.98, −20 | 13 / −16.8 dBc | 15 | 0.05 | 0.35 | 25.5 | −18.0 / −33.4 | 1.73 | 1.71 |
+| H3 | ff_rc_low, 1.05, 1.62, −20 | 9 / −22.6 dBc | 10 | 0.05 | 0.38 | 22.7 | −22.4 / −23.5 | 1.86 | 0.34 |
+
+The whole bench confirms every row's worst point: the landing, power, efficiency (20 %),
+H3 and stress limits hold, and the H2 miss at vdd18 1.98 V with a cold die is confirmed
+(−18.0 dBc, E2, open). An earlier confirmation at tt_rc_low, 1.0 V, 1.98 V, −20 °C gave code 13
+and H2 −17.8 dBc. The whole bench lands one to two codes above the model, because the model
+follows the pa circuit, which reads about 0.3 dB high. Both lowest-code points keep only
+0.04 dB of code room, less than 3σ of the threshold error (code_margin_db, open), and their
+step is 0.39 dB against the 0.25 dB budget (E1, open).
 
 ### Bias path with an RF-driven foot
 
