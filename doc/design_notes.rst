@@ -114,10 +114,11 @@ Benches
   fundamental. Fix: the 150 kΩ pull-down brings the duty back to about 52 %.
 - **One mismatch sample stopped after its landing.** ``make mismatch`` at ff_cold_hi18
   sample 3 (extracted core) ended with a timestep too small at 1.542 µs, 92 ns after the
-  second done and away from every clock edge, the code already at 9. The message names the
-  enable source, which is flat at that time, and the seven other samples and the nominal run
-  at that corner ran through. Not fixed: a change of the integration settings for one sample would make its
-  figures incomparable with the rest, so the sample is listed with its code and no power.
+  second done and 7.5 ns before the next clock edge, the code already at 9. The message names
+  the enable source, which is flat at that time, and the seven other samples and the nominal
+  run at that corner ran through. Not fixed: a change of the integration settings for one
+  sample would make its figures incomparable with the rest, so the sample is listed with its
+  code and no power.
 - **Benches read the gate swing before the driver settled.** The driver's input bias settles in
   about 150 ns, so a 40 ns window read the core 10 dB low at ss_cold. Fix: the pa, driver and
   core benches measure from 150 ns or later.
@@ -398,11 +399,11 @@ Supply and temperature sweep
 - **The tt rows of the widened sweep read the fits of tt_rc_low.** The sweep finds each
   point's fit by its folder name, and the pattern ``tt_*`` also matched the folders of
   tt_rc_low, whose words ``rc`` and ``low`` were skipped, so the last folder listed won and
-  some tt rows repeated tt_rc_low's figures. Fix: a folder with any word besides the swept conditions is
-  rejected, two folders for one point stop the sweep, and ``--fits`` lets the FSM run again on
-  the fits of an earlier run. The 108-point table in ``doc/sweep.rst`` was made that way from
-  the fits of the same tree. A table rebuilt with ``--from-csv`` also drew its plot from a
-  file that did not exist, and now draws it from that table.
+  some tt rows repeated tt_rc_low's figures. Fix: a folder with any word besides the swept
+  conditions is rejected, two folders for one point stop the sweep, and ``--fits`` lets the
+  FSM run again on the fits of an earlier run. The 108-point table in ``doc/sweep.rst`` was
+  made that way from the fits of the same tree. A table rebuilt with ``--from-csv`` also drew
+  its plot from a file that did not exist, and now draws it from that table.
 
 Five corners and the 1.8 V rail
 -------------------------------
@@ -611,11 +612,13 @@ of the 4.6 mW at ff_hot.
   first stage cost gate swing at ss_cold (driver bench).
 - **The same stage with the driver's input bias and a larger foot (attempt 2, not kept).**
   The driver bench showed that ff_cold_hi18's H2 follows the mean level of the first stage's
-  input, which sat 45 mV lower there than at ff_cold, because the 0.42 µm feedback switch has
-  its gate at the vdd18 level. With that switch at 4 µm, the pull-down at 750 kΩ and the foot
-  at 72 fingers, the five CI corners give 25.8 % (tt), 27.1 % (ss_cold), 22.3 % (ff_hot),
-  23.0 % (ff_cold) and 23.5 % (ff_cold_hi18), with H2 at most −20.3 dBc (ff_cold_hi18), VDS at
-  most 1.90 V at code 16 and landings at codes 9.7 to 20.5. ss_hot_low reaches 0 dBm at code
+  input, which sat 45 mV lower there than at ff_cold. That level is set by the 0.42 µm
+  feedback switch, whose gate is at the vdd18 level, against the 150 kΩ pull-down, whose
+  resistor corner is low there. The cause between the two was not separated. With that
+  switch at 4 µm, the pull-down at 750 kΩ and the foot at 72 fingers, the five CI corners
+  give 25.8 % (tt), 27.1 % (ss_cold), 22.3 % (ff_hot), 23.0 % (ff_cold) and 23.5 %
+  (ff_cold_hi18), with H2 at most −20.3 dBc (ff_cold_hi18), VDS at most 1.90 V at code 16 and
+  landings at codes 9.7 to 20.5. ss_hot_low reaches 0 dBm at code
   25.0 and tops out at +0.98 dBm. Not kept, because 22.3 % on the schematic leaves 0.3 points
   against the 1.5 points that extraction took at ff_hot, and the core's layout, the late and
   missing carrier benches (the pull-down sets how fast the input discharges while en is low)

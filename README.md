@@ -154,10 +154,10 @@ samples lies between 24.2 and 25.2 % at ss_cold and 23.1 and 23.8 % at ff_cold_h
 
 ### Supply and temperature sweep
 
-`make sweep` on this tree covers six process corners (tt, ss and ff with resistors and
-capacitors high or low, tt with both low) at three vdd_pa, two vdd18 and three temperatures,
-108 points of the model with the FSM in Icarus, each point fitted from its own block runs on
-the extracted core. The block runs took 63 min on 6 cores and the FSM 15 min, which was run
+`make sweep` on this tree covers six process corners (tt, tt with resistors and capacitors
+low, and ss and ff with both low and with both high) at three vdd_pa, two vdd18 and three
+temperatures, 108 points of the model with the FSM in Icarus. Each point is fitted from its
+own block runs (schematic blocks and the extracted core). The block runs took 63 min on 6 cores and the FSM 15 min, which was run
 again from the same fits with `--fits` after a folder-matching error (design notes). The model
 has no threshold error, so these landings trip exactly at 0 dBm. The table is in
 `doc/sweep.rst`.
@@ -172,7 +172,8 @@ has no threshold error, so these landings trip exactly at 0 dBm. The table is in
 The worst sweep point of each row was run on the whole bench (`signoff sim benches/sweep.toml
 whole --corner P --at vdd=V --at vdd18=V --at temp=T --samples 0`, extracted core, outside CI,
 one run each). Three of the points are CI corners or crossings, whose runs are cited. The model
-has no VDS, so the stress points are the two with the lowest code.
+has no VDS, so the stress points are the two with the lowest code. Five points share the
+highest code (25), and the one run is the ss_hot_low crossing.
 
 | Row | Point (process, vdd_pa, vdd18, temp) | Model code / figure | Whole code | dBm | Worst (dB) | Eff. (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -191,7 +192,7 @@ H3 and stress limits hold, and the H2 miss at vdd18 1.98 V with a cold die is co
 and H2 −17.8 dBc. The whole bench lands one to two codes above the model, because the model
 follows the pa circuit, which reads about 0.3 dB high. Both lowest-code points keep only
 0.04 dB of code room, less than 3σ of the threshold error (code_margin_db, open), and their
-step is 0.39 dB against the 0.25 dB budget (E1, open).
+steps are 0.37 and 0.39 dB against the 0.25 dB budget (E1, open).
 
 ### Bias path with an RF-driven foot
 
