@@ -317,12 +317,22 @@ def corner_stress(point, corner, table, caps, driver=None):
     return result
 
 
-def stress_check(point, tables, names, stop_early, driver=None):
+def efficiency_only(result):
+    return bool(result["failures"]) and all(failure.startswith("efficiency") for failure in result["failures"])
+
+
+def stress_check(point, tables, names, stop_early, driver=None, floor=None):
+    """Corner results in order. With stop_early the check stops at a corner that fails on stress
+    or reach, or whose efficiency is at or below floor (%); a corner that misses on efficiency
+    alone does not stop it, so a compromise can still be ranked by its worst corner."""
     results = {}
     for name in names:
         table, caps = tables[name]
-        results[name] = corner_stress(point, CORNERS[name], table, caps, driver)
-        if stop_early and not results[name]["pass"]:
+        result = corner_stress(point, CORNERS[name], table, caps, driver)
+        results[name] = result
+        if not stop_early or result["pass"]:
+            continue
+        if not efficiency_only(result) or (floor is not None and result["eta_pct"] <= floor):
             break
     return results
 
@@ -465,12 +475,16 @@ def built_check(built, tables, names, driver, power, vdd):
 
 
 # SEARCH
+COMPROMISE_RULE = "the highest worst-corner efficiency among the checked points that hold the stress rule at every corner"
+
+
 def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS,
            driver=None, corner="tt"):
     """Most efficient map point, over every drain swing, that meets the corner rule at every corner.
 
     Candidates are checked in falling efficiency, so the first that passes
-    is the optimum and only points better than it are ever checked.
+    is the optimum and only points better than it are ever checked. When none
+    passes, the compromise is returned with a summary, else NoPoint is raised.
     """
     ordered = [name for name in STRESS_ORDER if name in stress_names]
     ordered += [name for name in stress_names if name not in ordered]
@@ -493,20 +507,29 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
                       f"(best {100 * best:.1f} %)", best_grid)
     candidates.sort(key=lambda item: (-item[0], -vrf_choices[item[1]], item[2], item[3]))
 
-    # Each rejected point is charged to the first corner and rule that it failed.
+    # Each rejected point is charged to the first corner and rule that it failed. A point that
+    # holds the stress rule everywhere is checked to its last corner, unless one of its corners
+    # already falls to the best compromise so far, since it can no longer beat it.
     efficiency_limited = 0
     first_limited = None
+    compromise = None
     for checks, (_, number, i, j) in enumerate(candidates[:CHECK_BUDGET], start=1):
         point = point_at(grids[number], i, j, vdd, power, qind)
-        results = stress_check(point, tables, ordered, True, driver)
+        floor = compromise["worst_pct"] if compromise else None
+        results = stress_check(point, tables, ordered, True, driver, floor)
         failed = [result for result in results.values() if not result["pass"]]
         if not failed:
-            return point, grids[number], checks
-        if all(failure.startswith("efficiency") for failure in failed[0]["failures"]):
+            return point, grids[number], checks, None
+        if efficiency_only(failed[0]):
             efficiency_limited += 1
             if first_limited is None:
                 first_limited = (point, failed[0])
                 best_grid = grids[number]
+        if len(results) == len(ordered) and all(efficiency_only(result) for result in failed):
+            name, worst = worst_corner(results, "eta_pct", False)
+            if compromise is None or worst > compromise["worst_pct"]:
+                compromise = {"point": point, "grid": grids[number], "worst_pct": worst, "corner": name}
+
     checked = min(len(candidates), CHECK_BUDGET)
     if len(candidates) > CHECK_BUDGET:
         message = (f"search stopped after {CHECK_BUDGET} checks without a point that holds "
@@ -514,13 +537,18 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
     else:
         message = (f"none of the {checked} map points with at least {EFFICIENCY_MIN:g} % at {corner} holds "
                    f"{EFFICIENCY_MIN:g} % efficiency and the stress rule at every corner.")
-    message += (f" {efficiency_limited} of them fail on efficiency alone and {checked - efficiency_limited} "
-                "on stress or reach.")
+    message += (f" {efficiency_limited} of them fail on efficiency alone at their first failing corner and "
+                f"{checked - efficiency_limited} on stress or reach.")
+    if compromise is not None:
+        return compromise["point"], compromise["grid"], checked, {
+            "search": message, "worst_eta_pct": compromise["worst_pct"], "worst_corner": compromise["corner"]}
+
     if first_limited is not None:
         point, result = first_limited
         message += (f" The most efficient of the first kind (VGB {point['vgb']:.3f} V, VGA {point['vga']:.3f} V, "
                     f"vRF {point['vrf']:.2f} V, {100 * point['eta']:.1f} % at {corner}) falls to "
                     f"{result['eta_pct']:.1f} % at {result['corner']}.")
+    message += " No checked point holds the stress rule at every corner, so no compromise is marked."
     raise NoPoint(message, best_grid)
 
 
@@ -578,7 +606,7 @@ def map_edges(grid, point):
     return edges
 
 
-def print_point(point, pout_dbm, crest):
+def print_point(point, pout_dbm, crest, title="Chosen point"):
     rows = [
         ("VGB", f"{point['vgb']:.3f}", "V"),
         ("VGA", f"{point['vga']:.3f}", "V"),
@@ -601,7 +629,7 @@ def print_point(point, pout_dbm, crest):
         ("Pdriver", f"{point['p_driver'] * 1e3:.3f}", "mW"),
         ("eta", f"{100 * point['eta']:.1f}", "%"),
     ]
-    print("Chosen point")
+    print(title)
     for name, value, unit in rows:
         print(f"  {name:30s} {value:>14s} {unit}")
     print()
@@ -630,6 +658,37 @@ def print_stress(results):
     print()
 
 
+def rule_misses(results):
+    """Every corner's miss of the efficiency, stress and knee limits, by how much it misses."""
+    rules = (("eta_pct", "efficiency", EFFICIENCY_MIN, False, "%"), ("vds_peak", "VDS peak", STRESS_LIMIT, True, "V"),
+             ("vgd_peak", "VGD peak", STRESS_LIMIT, True, "V"), ("knee", "knee", KNEE, False, "V"))
+    misses = []
+    for name, result in results.items():
+        for key, label, limit, highest, unit in rules:
+            value = result[key]
+            if value is None or not math.isfinite(value):
+                continue
+            amount = value - limit if highest else limit - value
+            if amount > 0:
+                misses.append({"corner": name, "rule": label, "value": value, "limit": limit, "amount": amount,
+                               "unit": unit})
+    return misses
+
+
+def print_compromise(shortfall, misses):
+    search = shortfall["search"]
+    print(f"{search[0].upper()}{search[1:]}")
+    print(f"The chosen point is a compromise, with {COMPROMISE_RULE} "
+          f"({shortfall['worst_eta_pct']:.1f} % at {shortfall['worst_corner']}). It misses:")
+    for miss in misses:
+        digits = 3 if miss["unit"] == "V" else 1
+        amount = f"{miss['amount']:.{digits}f} {'points' if miss['unit'] == '%' else 'V'}"
+        side = "above" if miss["rule"] in ("VDS peak", "VGD peak") else "below"
+        print(f"  {miss['rule']} at {miss['corner']}: {miss['value']:.{digits}f} {miss['unit']}, "
+              f"{amount} {side} the {miss['limit']:g} {miss['unit']} rule")
+    print()
+
+
 def print_built(built, results, core_path, inductor_path):
     print(f"Built stage from {core_path} and {inductor_path}: M1 {built['width']:g} um, "
           f"{built['inductance'] * 1e9:.2f} nH with Q {built['qind']:g}, Cs {built['cs'] * 1e12:.3f} pF and "
@@ -637,7 +696,7 @@ def print_built(built, results, core_path, inductor_path):
     print_stress(results)
 
 
-def write_png(path, grid, point, corner):
+def write_png(path, grid, point, corner, note=None):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     import matplotlib
     matplotlib.use("Agg")
@@ -655,6 +714,8 @@ def write_png(path, grid, point, corner):
         title += "\nno point meets every corner"
     else:
         axes.plot(point["vgb"], point["vga"], marker="x", color="red", markersize=9, mew=2, clip_on=False)
+        if note:
+            title += "\n" + note
     axes.set_xlabel("VGB (V)")
     axes.set_ylabel("VGA (V)")
     axes.set_title(title, fontsize=9)
@@ -836,8 +897,8 @@ def run(args):
     # make pa can show the built stage beside the whole bench, and the run fails.
     started = time.time()
     try:
-        point, grid, checks = search(design_table, design_caps, tables, stress_names, args.vdd, power, args.qind,
-                                     vrf_choices, vgb_axis, driver, args.corner)
+        point, grid, checks, shortfall = search(design_table, design_caps, tables, stress_names, args.vdd, power,
+                                                args.qind, vrf_choices, vgb_axis, driver, args.corner)
     except NoPoint as error:
         print_map(error.grid, args.corner, args)
         if built is not None:
@@ -855,9 +916,16 @@ def run(args):
     pout_dbm = predicted_pout(point)
     crest = crest_factors(point)
 
+    misses = rule_misses(stress)
+    if shortfall is None and misses:
+        raise DesignError("the chosen point misses a rule on its full corner check: "
+                          + "; ".join(f"{miss['rule']} at {miss['corner']}" for miss in misses))
+
     print_map(grid, args.corner, args)
-    print_point(point, pout_dbm, crest)
+    print_point(point, pout_dbm, crest, "Chosen point" if shortfall is None else "Chosen point (compromise)")
     print_stress(stress)
+    if shortfall is not None:
+        print_compromise(shortfall, misses)
     if built is not None:
         print_built(built, built_results, args.built_core, args.built_inductor)
     if edges:
@@ -888,7 +956,14 @@ def run(args):
         "stress": stress,
         "worst": worst,
     })
-    write_png(args.png, grid, point, args.corner)
+    note = None
+    if shortfall is not None:
+        document["compromise"] = {"rule": COMPROMISE_RULE, "search": shortfall["search"],
+                                  "worst_eta_pct": shortfall["worst_eta_pct"],
+                                  "worst_corner": shortfall["worst_corner"], "misses": misses}
+        note = (f"compromise, {EFFICIENCY_MIN:g} % missed at "
+                + ", ".join(f"{miss['corner']} ({miss['value']:.1f} %)" for miss in misses if miss["unit"] == "%"))
+    write_png(args.png, grid, point, args.corner, note)
     write_json(args.json, document)
     print(f"wrote {args.json} and {args.png}")
 

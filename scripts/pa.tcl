@@ -196,4 +196,11 @@ puts "power at this corner: the design map column for the map's own chosen point
 puts "column for M1, Cs and Cp of spice/pa_core.spice with the inductor of spice/inductor_q10.spice."
 if {[dict exists $map search_failure]} {
     puts "Design map: [dict get $map search_failure]"
+} elseif {[dict exists $map compromise]} {
+    puts "Design map: its point is a compromise, with [dict get $map compromise rule]."
+    foreach miss [dict get $map compromise misses] {
+        set unit [string map {% points} [dict get $miss unit]]
+        puts [format "  misses %s at %s by %.3g %s" [dict get $miss rule] [dict get $miss corner] \
+            [dict get $miss amount] $unit]
+    }
 }

@@ -168,6 +168,7 @@ def test_command_line_on_a_linear_device(tmp_path):
                      "--vrf", "0.6")
     assert result.returncode == 0, result.stderr
     point = json.loads((tmp_path / "point.json").read_text())
+    assert "compromise" not in point
     chosen = point["chosen"]
     assert chosen["pout_dbm"] == pytest.approx(0.0, abs=0.01)
     assert chosen["vrf_v"] == pytest.approx(0.6)
@@ -296,14 +297,82 @@ def test_no_point_reaches_the_efficiency_budget(tmp_path):
     assert 0 < (tmp_path / "eta.png").stat().st_size < 100_000
 
 
-def test_efficiency_must_hold_at_every_corner(tmp_path):
+def test_compromise_is_marked_when_no_point_holds_every_corner(tmp_path):
     result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"),
                      "--table", f"ss_cold={case('leaky')}", "--caps", f"ss_cold={case('caps')}",
                      "--stress-corners", "tt,ss_cold", "--vrf", "0.6")
+    assert result.returncode == 0, result.stderr
+    assert "holds 22 % efficiency and the stress rule at every corner" in result.stdout
+    assert "compromise, with the highest worst-corner efficiency" in result.stdout
+    document = json.loads((tmp_path / "point.json").read_text())
+    chosen, stress = document["chosen"], document["stress"]
+    compromise = document["compromise"]
+    assert compromise["worst_corner"] == "ss_cold"
+    assert [(miss["corner"], miss["rule"]) for miss in compromise["misses"]] == [("ss_cold", "efficiency")]
+    miss = compromise["misses"][0]
+    assert miss["amount"] == pytest.approx(22.0 - stress["ss_cold"]["eta_pct"])
+    assert re.search(rf"efficiency at ss_cold: {miss['value']:.1f} %, {miss['amount']:.1f} points below the 22 % rule",
+                     result.stdout)
+    assert stress["tt"]["pass"] and stress["tt"]["eta_pct"] >= 22.0
+    assert stress["ss_cold"]["failures"] == [f"efficiency {miss['value']:.1f} % below 22 %"]
+    assert 0 < (tmp_path / "eta.png").stat().st_size < 100_000
+
+    # Known answer: the leaky table's constant current adds only to the DC power at ss_cold.
+    point = {"vgb": chosen["vgb_v"], "vga": chosen["vga_v"], "vdd": 1.0, "vrf": 0.6, "width": chosen["w_um"],
+             "w_over_l": chosen["w_over_l"], "inductance": chosen["inductance_nh"] * 1e-9, "rp": chosen["rp_ohm"],
+             "cs": chosen["cs_pf"] * 1e-12, "cp": chosen["cp_pf"] * 1e-12, "power": 1e-3}
+    caps = load_grid(case("caps"), designmap.CAP_COLUMNS)
+    linear = designmap.corner_stress(point, designmap.CORNERS["ss_cold"], table("linear"), caps)
+    added = make_cases.LEAKAGE * chosen["w_over_l"] * 0.95 / 1e-3
+    assert 100 / miss["value"] == pytest.approx(100 / linear["eta_pct"] + added, rel=1e-6)
+
+    # No point that holds the stress rule at both corners does better at its worst corner.
+    tables = {"tt": (table("linear"), caps), "ss_cold": (table("leaky"), caps)}
+    grid = designmap.evaluate_map(table("linear"), caps, 0.6, 1.0, 1e-3, 10.0)
+    best = -math.inf
+    for i, j in zip(*np.nonzero(100 * grid["eta"] >= 22.0)):
+        results = designmap.stress_check(designmap.point_at(grid, i, j, 1.0, 1e-3, 10.0), tables,
+                                         ["tt", "ss_cold"], False)
+        if all(result["pass"] or designmap.efficiency_only(result) for result in results.values()):
+            best = max(best, min(result["eta_pct"] for result in results.values()))
+    assert compromise["worst_eta_pct"] == pytest.approx(best)
+
+
+def test_no_compromise_without_a_point_that_holds_the_stress_rule(tmp_path):
+    result = run_map(tmp_path, "--table", case("linear"), "--caps", case("caps"),
+                     "--table", f"ss_cold={case('leaky')}", "--caps", f"ss_cold={case('caps')}",
+                     "--stress-corners", "tt,ss_cold", "--vrf", "0.7")
     assert result.returncode == 1
-    assert "holds 22 % efficiency and the stress rule at every corner" in result.stderr
-    assert re.search(r"falls to 1\d\.\d % at ss_cold", result.stderr)
+    assert "no compromise is marked" in result.stderr
     assert not (tmp_path / "point.json").exists()
+
+
+@pytest.mark.parametrize("worst, chosen", [((20.0, 21.0), 1), ((21.0, 20.0), 0)])
+def test_compromise_takes_the_best_worst_corner_in_both_orders(monkeypatch, worst, chosen):
+    grid = designmap.evaluate_map(table("linear"), load_grid(case("caps"), designmap.CAP_COLUMNS), 0.6, 1.0,
+                                  1e-3, 10.0)
+    ranked = sorted(zip(*np.nonzero(100 * grid["eta"] >= 22.0)), key=lambda ij: -grid["eta"][ij])
+    tops = {(float(grid["vgb"][ij]), float(grid["vga"][ij])): number for number, ij in enumerate(ranked[:2])}
+
+    # The two best points miss on efficiency alone at ss_cold, every other point fails on stress there.
+    def corner_stress(point, corner, table_, caps, driver=None):
+        key = (point["vgb"], point["vga"])
+        if corner.name == "tt":
+            return {"corner": "tt", "eta_pct": 25.0, "failures": [], "pass": True}
+        if key in tops:
+            eta = worst[tops[key]]
+            return {"corner": corner.name, "eta_pct": eta, "failures": [f"efficiency {eta:.1f} % below 22 %"],
+                    "pass": False}
+        return {"corner": corner.name, "eta_pct": 30.0, "failures": ["VDS peak 1.900 V"], "pass": False}
+
+    monkeypatch.setattr(designmap, "corner_stress", corner_stress)
+    tables = {"tt": (None, None), "ss_cold": (None, None)}
+    point, _, _, shortfall = designmap.search(table("linear"), load_grid(case("caps"), designmap.CAP_COLUMNS),
+                                              tables, ["tt", "ss_cold"], 1.0, 1e-3, 10.0, [0.6])
+    expected = ranked[chosen]
+    assert (point["vgb"], point["vga"]) == (float(grid["vgb"][expected]), float(grid["vga"][expected]))
+    assert shortfall["worst_corner"] == "ss_cold"
+    assert shortfall["worst_eta_pct"] == max(worst)
 
 
 @pytest.mark.parametrize("p_driver_mw, passes", [(0.6, True), (6.0, False)])
