@@ -2,8 +2,8 @@
 * REFERENCE
 * unit current (vref - VGS)/R_ref, so the code step does not follow vdd18
 XMREF pg vref sref vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.325 pd=60.32 ps=64.09
-* sixteen units of 2 uA, so that the mirror gate slews to its bias within about 200 ns of en;
-* res_high_po at R_B's width so the step ratio cancels the resistor corner
+* sixteen units of about 1.7 uA (27 uA in all at tt), so that the mirror gate slews to its bias
+* within about 200 ns of en; res_high_po at R_B's width so the step ratio cancels the resistor corner
 XRREF sref ren vss sky130_fd_pr__res_high_po w=1.41 l=77.6
 XMEN ren en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * pulls the mirror gate to the rail while disabled

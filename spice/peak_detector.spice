@@ -5,22 +5,23 @@ Xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 Xen_p enb en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
 
 * REFERENCE STRING
-* plus and minus sit delta = 0.208 V either side of mid. A sine of amplitude delta times sqrt(2) at
-* the detector gate draws the same mean current as the pair, so the trip is a resistor ratio of
-* vref. Lengthening both delta resistors by 0.46 um raises the trip by 0.05 dB.
-Xr_top vref plus vss sky130_fd_pr__res_high_po w=1.41 l=17.4 $ 4.4 kohm, puts plus just under vref
-Xr_up plus mid vss sky130_fd_pr__res_high_po w=2.85 l=54.16 $ 6.1 kohm, wide for matching, the pair stays symmetric
+* plus and minus sit delta = 0.207 V either side of mid at tt, with vref at 1.2 V behind 1 kohm.
+* A sine of amplitude delta times sqrt(2) at the detector gate draws the same mean current as the
+* pair, so the trip is a resistor ratio of vref. Lengthening both delta resistors by 0.46 um raises
+* the trip by 0.05 dB.
+Xr_top vref plus vss sky130_fd_pr__res_high_po w=1.41 l=17.4 $ 4.3 kohm, puts plus just under vref
+Xr_up plus mid vss sky130_fd_pr__res_high_po w=2.85 l=54.16 $ 6.3 kohm, wide for matching, the pair stays symmetric
 Xr_down mid minus vss sky130_fd_pr__res_high_po w=2.85 l=54.16
 Xr_bot minus string_bottom vss sky130_fd_pr__res_high_po w=2.85 l=160.4 $ 18 kohm, mid at 0.82 V
-Xstring_sw string_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, 0.5% of the string
+Xstring_sw string_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 190 ohm, 0.5% of the string
 Xc_plus plus vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the pair gates against kickback
 Xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, RF ground for R_g
 Xc_minus minus vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * RF COUPLING
-* The string draws 34 uA from vref. The squarer gate charge moves with the carrier amplitude, and
-* the string's 11 kohm at mid must return the gate to mid within one search step, so the string
-* is not made weaker to save vref current.
+* The string draws 33 uA from vref. The squarer gate charge moves with the carrier amplitude, and
+* the 12 kohm through R_g and the string must return the gate to mid within one search step, so
+* the string is not made weaker to save vref current.
 Xc_in1 rf_out gate sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 $ two of 1.1 pF, 11 times the gate load
 Xc_in2 rf_out gate sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
 Xr_g mid gate vss sky130_fd_pr__res_high_po w=0.69 l=7.37 $ 4 kohm
