@@ -114,14 +114,53 @@ Special cases
 Settings to come
 ----------------
 
-* The -5 dBm setting uses the same search. A setting bit moves the detector's Δ to the
-  -5 dBm amplitude and switches a second, smaller pedestal, so the -5 dBm landing also sits
-  mid-scale. Where the step there passes 0.25 dB, the same bit selects a tap on R_B that
-  shortens the gate step. Neither is built yet, and the DAC and R_B leave room for both.
-* The second-harmonic trap is a series LC at the drain, tuned to 4.9 GHz and placed off
-  the drawn core like the pi inductor. It looks capacitive at 2.45 GHz, so the pi network's
-  drain capacitor gives up that capacitance. It does not touch the bias path, although a
-  lower H2 at the gate slightly changes the swing that the foot sees.
+The -5 dBm setting, the carrier check and the second-harmonic trap are planned and not built.
+The earlier plan here moved the detector's Δ on today's detector and switched a divider or a
+second pedestal for -5 dBm. The review of the margins, the carrier check and the settings
+(findings F3 to F5) shows that neither holds the budget, and the plan below replaces it.
+
+One fixed detector serves both settings. A square-law detector's error in dB grows as 1/A² at
+its input, because the squarers' current difference at the trip goes as A² while their offset
+is fixed in volts. Today's detector with only Δ moved would give σ 0.29 dB at -5 dBm, and the
+worst landing plus 3σ would come near 1.3 dB. A switched capacitive divider does not help,
+because the same σ with 5 dB less signal costs ten times the port capacitance, and switching
+capacitance at rf_out retunes the network between settings. The detector is therefore sized for the -5 dBm row:
+
+* The squarers and the comparator pair get four times today's area behind about 8.8 pF of
+  coupling. This gives σ near 0.145 dB at -5 dBm (0.86 dB with the worst landing and 3σ) and
+  0.046 dB at 0 dBm.
+* Only Δ moves with the setting, by a factor of 0.56 at -5 dBm.
+* The detector's fixed 0.73 pF on rf_out is taken out of Cp in both settings.
+
+A level input (vdd18 logic, low for 0 dBm and high for -5 dBm, steady before en rises) selects
+the setting. The search is preceded by a carrier check:
+
+* After en the FSM holds code 8 with the stage and detector in their 0 dBm configuration,
+  whatever the level, and compares against a carrier level near -10 dBm. With the larger
+  detector the level can sit anywhere from about -13 to -6.6 dBm.
+* At most two checks fit in the 1 µs from en. When the carrier is not seen by then, the check
+  times out, and the FSM holds code 8 and raises clipped and no_carrier.
+* With the carrier seen, the level's configuration is switched in with the MSB trial. A search
+  that reads low throughout then holds code 31 instead of falling back to code 8, and one that
+  reads high throughout holds code 0.
+
+The bias range must move as well. On the pa bench P(code 0) is about -5.5 dBm at ff_cold_hi18,
+so -5 dBm has no room to land there. Either 0.56 of M1 stays on at -5 dBm (for example 9 of
+16 fingers, -5.0 dB) with the rest's gate held at vss, so that the drain capacitance and the
+network's tuning stay, or a foot or pedestal is moved by the setting. Halving M1 would lower
+the power by 6.0 dB and move the weak end's landings from code 27 to about 30. The
+-5 dBm setting is held to the same rows as 0 dBm at the five CI corners, and its efficiency is
+reported but not bound.
+
+The second-harmonic trap is a series LC resonant at 4.9 GHz, with its inductor off the die
+like the pi inductor (Q 10) and its capacitor in the core. Its placement is still open. At
+rf_out a 3 nH trap lowers H2 by 9 to 10 dB when tuned, but it raises H3 by about 5 dB (8 dB at
+2 nH) and takes about 0.5 pF out of Cp. At the drain an 8 nH trap lowers H2 by about 6 dB and
+costs about 4 % of efficiency, because the shunt inductor must shrink to absorb it. With the
+MIM 10 % high and the inductor 5 % high a Q-10 trap keeps only 1.5 to 4 dB, so we count on
+about 4 dB. The placement will be chosen from a full-network corner run with the inductor's
+tolerance, with H3 and the detector's harmonic error as rows, once the margins at the edges
+hold.
 
 Result on the extracted core
 ----------------------------
