@@ -317,14 +317,22 @@ def corner_stress(point, corner, table, caps, driver=None):
     return result
 
 
+# A compromise may miss these rules, never the stress limits, the calibrated target or the tables.
+SOFT_RULES = ("efficiency", "knee", f"+{REACH_DB:g} dB needs")
+
+
 def efficiency_only(result):
     return bool(result["failures"]) and all(failure.startswith("efficiency") for failure in result["failures"])
 
 
+def soft_only(result):
+    return all(failure.startswith(SOFT_RULES) for failure in result["failures"])
+
+
 def stress_check(point, tables, names, stop_early, driver=None, floor=None):
-    """Corner results in order. With stop_early the check stops at a corner that fails on stress
-    or reach, or whose efficiency is at or below floor (%); a corner that misses on efficiency
-    alone does not stop it, so a compromise can still be ranked by its worst corner."""
+    """Corner results in order. With stop_early the check stops at a corner that breaks a rule
+    outside SOFT_RULES, or whose efficiency is at or below floor (%); a corner that misses only
+    soft rules does not stop it, so a compromise can still be ranked by its worst corner."""
     results = {}
     for name in names:
         table, caps = tables[name]
@@ -332,7 +340,7 @@ def stress_check(point, tables, names, stop_early, driver=None, floor=None):
         results[name] = result
         if not stop_early or result["pass"]:
             continue
-        if not efficiency_only(result) or (floor is not None and result["eta_pct"] <= floor):
+        if not soft_only(result) or (floor is not None and result["eta_pct"] <= floor):
             break
     return results
 
@@ -475,7 +483,8 @@ def built_check(built, tables, names, driver, power, vdd):
 
 
 # SEARCH
-COMPROMISE_RULE = "the highest worst-corner efficiency among the checked points that hold the stress rule at every corner"
+COMPROMISE_RULE = (f"the highest worst-corner efficiency among the checked points that hold VDS and VGD at "
+                   f"{STRESS_LIMIT:g} V and reach the calibrated target at every corner")
 
 
 def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vrf_choices, vgb_axis=VGB_AXIS,
@@ -508,8 +517,8 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
     candidates.sort(key=lambda item: (-item[0], -vrf_choices[item[1]], item[2], item[3]))
 
     # Each rejected point is charged to the first corner and rule that it failed. A point that
-    # holds the stress rule everywhere is checked to its last corner, unless one of its corners
-    # already falls to the best compromise so far, since it can no longer beat it.
+    # misses only soft rules is checked to its last corner, unless one of its corners already
+    # falls to the best compromise so far, since it can no longer beat it.
     efficiency_limited = 0
     first_limited = None
     compromise = None
@@ -525,7 +534,7 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
             if first_limited is None:
                 first_limited = (point, failed[0])
                 best_grid = grids[number]
-        if len(results) == len(ordered) and all(efficiency_only(result) for result in failed):
+        if len(results) == len(ordered) and all(soft_only(result) for result in failed):
             name, worst = worst_corner(results, "eta_pct", False)
             if compromise is None or worst > compromise["worst_pct"]:
                 compromise = {"point": point, "grid": grids[number], "worst_pct": worst, "corner": name}
@@ -548,7 +557,8 @@ def search(design_table, design_caps, tables, stress_names, vdd, power, qind, vr
         message += (f" The most efficient of the first kind (VGB {point['vgb']:.3f} V, VGA {point['vga']:.3f} V, "
                     f"vRF {point['vrf']:.2f} V, {100 * point['eta']:.1f} % at {corner}) falls to "
                     f"{result['eta_pct']:.1f} % at {result['corner']}.")
-    message += " No checked point holds the stress rule at every corner, so no compromise is marked."
+    message += (f" No checked point holds VDS and VGD at {STRESS_LIMIT:g} V and reaches the calibrated target "
+                "at every corner, so no compromise is marked.")
     raise NoPoint(message, best_grid)
 
 
@@ -659,19 +669,38 @@ def print_stress(results):
 
 
 def rule_misses(results):
-    """Every corner's miss of the efficiency, stress and knee limits, by how much it misses."""
-    rules = (("eta_pct", "efficiency", EFFICIENCY_MIN, False, "%"), ("vds_peak", "VDS peak", STRESS_LIMIT, True, "V"),
-             ("vgd_peak", "VGD peak", STRESS_LIMIT, True, "V"), ("knee", "knee", KNEE, False, "V"))
+    """Every corner's miss of the efficiency, reach, stress and knee rules, with its amount and a line to print."""
     misses = []
     for name, result in results.items():
-        for key, label, limit, highest, unit in rules:
+        for key, label, limit, highest, unit in (("eta_pct", "efficiency", EFFICIENCY_MIN, False, "%"),
+                                                 ("vds_peak", "VDS peak", STRESS_LIMIT, True, "V"),
+                                                 ("vgd_peak", "VGD peak", STRESS_LIMIT, True, "V"),
+                                                 ("knee", "knee", KNEE, False, "V")):
             value = result[key]
             if value is None or not math.isfinite(value):
                 continue
             amount = value - limit if highest else limit - value
             if amount > 0:
+                digits, unit_text = (1, "points") if unit == "%" else (3, "V")
+                side = "above" if highest else "below"
                 misses.append({"corner": name, "rule": label, "value": value, "limit": limit, "amount": amount,
-                               "unit": unit})
+                               "unit": unit, "text": f"{label} at {name}: {value:.{digits}f} {unit}, "
+                               f"{amount:.{digits}f} {unit_text} {side} the {limit:g} {unit} rule"})
+
+        reach = result["reach"]
+        if reach["status"] == "reached" and reach["vgb"] > VGB_REACH:
+            amount = reach["vgb"] - VGB_REACH
+            misses.append({"corner": name, "rule": "reach", "value": reach["vgb"], "limit": VGB_REACH,
+                           "amount": amount, "unit": "V",
+                           "text": f"+{REACH_DB:g} dB at {name}: needs VGB {reach['vgb']:.3f} V, {amount:.3f} V "
+                                   f"above the {VGB_REACH:g} V rule"})
+        elif reach["status"] == "below" and None not in (reach["pout_dbm"], result["cal"]["pout_dbm"]):
+            target = result["cal"]["pout_dbm"]
+            reached = reach["pout_dbm"] - target
+            misses.append({"corner": name, "rule": "reach", "value": reached, "limit": REACH_DB,
+                           "amount": REACH_DB - reached, "unit": "dB",
+                           "text": f"+{REACH_DB:g} dB at {name}: out of reach, at most {reached:+.2f} dB "
+                                   f"(VGB {reach['vgb']:.3f} V), {REACH_DB - reached:.2f} dB short"})
     return misses
 
 
@@ -681,11 +710,7 @@ def print_compromise(shortfall, misses):
     print(f"The chosen point is a compromise, with {COMPROMISE_RULE} "
           f"({shortfall['worst_eta_pct']:.1f} % at {shortfall['worst_corner']}). It misses:")
     for miss in misses:
-        digits = 3 if miss["unit"] == "V" else 1
-        amount = f"{miss['amount']:.{digits}f} {'points' if miss['unit'] == '%' else 'V'}"
-        side = "above" if miss["rule"] in ("VDS peak", "VGD peak") else "below"
-        print(f"  {miss['rule']} at {miss['corner']}: {miss['value']:.{digits}f} {miss['unit']}, "
-              f"{amount} {side} the {miss['limit']:g} {miss['unit']} rule")
+        print(f"  {miss['text']}")
     print()
 
 
@@ -961,8 +986,10 @@ def run(args):
         document["compromise"] = {"rule": COMPROMISE_RULE, "search": shortfall["search"],
                                   "worst_eta_pct": shortfall["worst_eta_pct"],
                                   "worst_corner": shortfall["worst_corner"], "misses": misses}
-        note = (f"compromise, {EFFICIENCY_MIN:g} % missed at "
-                + ", ".join(f"{miss['corner']} ({miss['value']:.1f} %)" for miss in misses if miss["unit"] == "%"))
+        corners = {}
+        for miss in misses:
+            corners.setdefault(miss["rule"], []).append(miss["corner"])
+        note = "compromise, misses " + "; ".join(f"{rule} at {', '.join(names)}" for rule, names in corners.items())
     write_png(args.png, grid, point, args.corner, note)
     write_json(args.json, document)
     print(f"wrote {args.json} and {args.png}")

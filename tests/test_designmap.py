@@ -308,13 +308,15 @@ def test_compromise_is_marked_when_no_point_holds_every_corner(tmp_path):
     chosen, stress = document["chosen"], document["stress"]
     compromise = document["compromise"]
     assert compromise["worst_corner"] == "ss_cold"
-    assert [(miss["corner"], miss["rule"]) for miss in compromise["misses"]] == [("ss_cold", "efficiency")]
-    miss = compromise["misses"][0]
-    assert miss["amount"] == pytest.approx(22.0 - stress["ss_cold"]["eta_pct"])
-    assert re.search(rf"efficiency at ss_cold: {miss['value']:.1f} %, {miss['amount']:.1f} points below the 22 % rule",
-                     result.stdout)
     assert stress["tt"]["pass"] and stress["tt"]["eta_pct"] >= 22.0
-    assert stress["ss_cold"]["failures"] == [f"efficiency {miss['value']:.1f} % below 22 %"]
+    assert all(failure.startswith(designmap.SOFT_RULES) for failure in stress["ss_cold"]["failures"])
+    assert {miss["corner"] for miss in compromise["misses"]} == {"ss_cold"}
+    assert len(compromise["misses"]) == len(stress["ss_cold"]["failures"])
+    for miss in compromise["misses"]:
+        assert f"  {miss['text']}\n" in result.stdout
+    miss = next(miss for miss in compromise["misses"] if miss["rule"] == "efficiency")
+    assert miss["amount"] == pytest.approx(22.0 - stress["ss_cold"]["eta_pct"])
+    assert f"efficiency at ss_cold: {miss['value']:.1f} %, {miss['amount']:.1f} points below the 22 % rule" in result.stdout
     assert 0 < (tmp_path / "eta.png").stat().st_size < 100_000
 
     # Known answer: the leaky table's constant current adds only to the DC power at ss_cold.
@@ -333,9 +335,25 @@ def test_compromise_is_marked_when_no_point_holds_every_corner(tmp_path):
     for i, j in zip(*np.nonzero(100 * grid["eta"] >= 22.0)):
         results = designmap.stress_check(designmap.point_at(grid, i, j, 1.0, 1e-3, 10.0), tables,
                                          ["tt", "ss_cold"], False)
-        if all(result["pass"] or designmap.efficiency_only(result) for result in results.values()):
+        if all(designmap.soft_only(result) for result in results.values()):
             best = max(best, min(result["eta_pct"] for result in results.values()))
     assert compromise["worst_eta_pct"] == pytest.approx(best)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_misses_give_each_rule_and_its_amount(order):
+    def corner(eta, vds, knee, reach_status, reach_vgb, reach_pout):
+        return {"eta_pct": eta, "vds_peak": vds, "vgd_peak": 1.2, "knee": knee, "cal": {"pout_dbm": 0.0},
+                "reach": {"status": reach_status, "vgb": reach_vgb, "pout_dbm": reach_pout}}
+
+    corners = {"tt": corner(23.0, 1.90, 0.15, "reached", 1.13, 0.75),
+               "ss_cold": corner(20.5, 1.80, 0.30, "below", 1.25, 0.40)}
+    misses = designmap.rule_misses({name: corners[name] for name in order})
+    found = {(miss["corner"], miss["rule"]): miss["amount"] for miss in misses}
+    assert found == pytest.approx({("tt", "VDS peak"): 0.05, ("tt", "knee"): 0.05, ("tt", "reach"): 0.03,
+                                   ("ss_cold", "efficiency"): 1.5, ("ss_cold", "reach"): 0.35})
+    assert "+0.75 dB at ss_cold: out of reach, at most +0.40 dB (VGB 1.250 V), 0.35 dB short" in [
+        miss["text"] for miss in misses]
 
 
 def test_no_compromise_without_a_point_that_holds_the_stress_rule(tmp_path):
