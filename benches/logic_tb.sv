@@ -134,19 +134,30 @@ module logic_tb;
   endtask
 
   // CASES
+  // Every case of one corner runs in this process, so the model's table is built once.
+  // Trip levels around the target, one far out of reach at each end, the carrier missing
+  // through the search, and the production-test override.
   realtime phases [4] = '{10.0, 1.0, 50.0, 99.0};
+  localparam int CASES = 9;
+  string   kinds [CASES] = '{"trip", "trip", "trip", "trip", "trip", "top", "bottom", "missing",
+                             "override"};
+  real     trips [CASES] = '{-2.0, -1.0, 0.0, 1.0, 2.0, 30.0, -100.0, 0.0, 0.0};
 
-  initial begin : cases
+  task automatic run_case(input string kind, input real trip);
     int      expected_code;
     bit      expected_clipped;
+    int      case_failures, case_unknown;
     realtime latency;
 
-    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case missing");
-    if (!$value$plusargs("trip_dbm=%f", trip_dbm)) trip_dbm = 0.0;
-    if (!$value$plusargs("code_in=%d", override_code)) override_code = 0;
-
-    #1 en = 1'b0;
-    #1 watching = 1'b1;
+    case_name = kind;
+    trip_dbm = trip;
+    case_failures = failures;
+    case_unknown = unknown_outputs;
+    carrier = 1'b1;
+    code_in = 5'd0;
+    code_load = 1'b0;
+    model.trip_dbm = trip;
+    reference.trip_dbm = trip;
 
     sweep_reference();
     expected_result(expected_code, expected_clipped);
@@ -189,6 +200,20 @@ module logic_tb;
                label, phases[i], code, clipped, latency, pout_dbm);
     end
 
+    $display("case %s %+.1f: failures = %0d, unknown_outputs = %0d", kind, trip,
+             failures - case_failures, unknown_outputs - case_unknown);
+  endtask
+
+  initial begin : cases
+    if (!$value$plusargs("code_in=%d", override_code))
+      $fatal(1, "logic_tb: +code_in missing for the override case");
+
+    #1 en = 1'b0;
+    #1 watching = 1'b1;
+
+    for (int index = 0; index < CASES; index++)
+      run_case(kinds[index], trips[index]);
+
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
@@ -196,7 +221,7 @@ module logic_tb;
 
   // WATCHDOG
   initial begin
-    #100us;
+    #2ms;
     $fatal(1, "logic_tb: watchdog expired at %0.1f ns", $realtime);
   end
 

@@ -299,13 +299,14 @@ module pa_model (
   // settles through R_B. en or carrier falling turns the outputs off at once. The detector
   // here trips exactly at the trip level. Its threshold error is budgeted by its own rows
   // (threshold_error and threshold_sigma), not by this model.
+  // A bench may move trip_dbm between cases, and the comparator output follows at once.
   logic [4:0] settled_code;
   logic       settled_on;
 
   always @(code or ready) if (ready) settled_code <= #(p[SETTLE] * 1e9) code;
   always @(en or carrier or ready) if (ready) settled_on <= #(p[SETTLE] * 1e9) (en === 1'b1 && carrier === 1'b1);
 
-  always @(settled_code or settled_on or en or carrier or ready) begin
+  always @(settled_code or settled_on or en or carrier or ready or trip_dbm) begin
     if (ready && settled_on === 1'b1 && en === 1'b1 && carrier === 1'b1 && !$isunknown(settled_code)) begin
       pout_dbm = table_pout[settled_code];
       h2_dbc = table_h2[settled_code];
