@@ -7,33 +7,32 @@ Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p 164.08p 408.163p)
 Rrf rf_s rf_in 100
 
 * ENABLE
-* en rises 10 ns after the edges at 150 and 1150 ns, the longest synchroniser latency, and
-* falls at 1050 ns.
-Ven en_s 0 pwl(0 0 159.5n 0 160.5n {vdd18} 1049.5n {vdd18} 1050.5n 0 1159.5n 0 1160.5n {vdd18})
+* en rises 10 ns after the edge at 150 ns, the longest synchroniser latency. After the
+* calibrated window the bench steps the DAC to the neighbour of the calibrated code through
+* force, with the FSM still holding done.
+Ven en_s 0 pwl(0 0 159.5n 0 160.5n {vdd18})
 Ren en_s en 1k
-* the second wake-up loads the neighbour of the calibrated code through code_load
-Vforce force_s 0 pwl(0 0 1099.5n 0 1100.5n {vdd18})
+Vforce force_s 0 pwl(0 0 1014.5n 0 1015.5n {vdd18})
 Rforce force_s force 1k
 Cforce force 0 10f
 
 .control
 set num_threads=1
-save rf_out vdd_pa vdd18 i(vpa) i(v18) rf_in i(vrf) en done clipped code4 code3 code2 code1 code0 xtop.drain xtop.xcore.gate
-tran 6.37755p 1580n 0 5p
+save rf_out vdd_pa vdd18 i(vpa) i(v18) rf_in i(vrf) en force done clipped code4 code3 code2 code1 code0 xtop.drain xtop.xcore.gate
+tran 6.37755p 1130n 0 5p
 
-let t_stop = 1580n
+let t_stop = 1130n
 .include $ROOT/benches/whole_code.inc
-let t_done2 = -1
-meas tran t_done2 when v(done)=$&half18 rise=2
-if code_read gt 0 and t_done2 gt t_done
+let t_force = -1
+meas tran t_force when v(force)=$&half18 rise=1
+if code_read gt 0 and t_force gt t_done + 60n
   let t_cal_ns = (t_done - t_en)*1e9
   echo "t_cal_ns = $&t_cal_ns"
 
 * WINDOWS
-* 122 carrier cycles from 10 ns after done. The forced window starts 60 ns
-* after the second done, since the gate bias steps there from midscale.
+* 122 carrier cycles from 10 ns after done, and from 60 ns after the forced step
   let i1 = floor((t_done + 10n)/6.37755p)
-  let j1 = floor((t_done2 + 60n)/6.37755p)
+  let j1 = floor((t_force + 60n)/6.37755p)
   set first = "$&i1"
   set second = "$&j1"
   linearize v(rf_out) v(vdd_pa) i(vpa) v(vdd18) i(v18) v(rf_in) i(vrf)
@@ -65,7 +64,7 @@ if code_read gt 0 and t_done2 gt t_done
   setscale tw
   wrdata window_forced.dat vout vpa ipa v18 i18 vrf_in irf_in
 else
-  echo "whole: the second done did not rise, no windows"
+  echo "whole: force did not rise after the calibrated window, no windows"
 end
 .endc
 .end

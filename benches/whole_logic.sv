@@ -10,6 +10,7 @@ module whole_logic (
   output logic [6:0] digital_out   // {code[4:0], done, clipped}
 );
 
+  logic [6:0] fsm_out;
   logic [4:0] landed = 5'd0;
   logic [4:0] step_code;
   logic       force_pin = 1'b0;
@@ -23,17 +24,19 @@ module whole_logic (
       force_pin = force_raw;
 
   // STEPPER
-  // Latches the calibrated code at done, and offers the neighbour one step up
-  // (one step down at 31) as the override for the second wake-up.
-  always @(posedge digital_out[1])
-    if (!force_pin)
-      landed <= digital_out[6:2];
+  // Latches the calibrated code at done. While force is high the DAC gets the
+  // neighbour one step up (one step down at 31) in place of the FSM's code, so
+  // the forced window needs no second wake-up.
+  always @(posedge fsm_out[1])
+    landed <= fsm_out[6:2];
 
   assign step_code = (landed == 5'd31) ? 5'd30 : landed + 5'd1;
 
   sar_fsm_cosim fsm (
-    .digital_in  ({digital_in[3:1], step_code, force_pin}),
-    .digital_out (digital_out)
+    .digital_in  ({digital_in[3:1], 5'd0, 1'b0}),
+    .digital_out (fsm_out)
   );
+
+  assign digital_out = force_pin ? {step_code, fsm_out[1:0]} : fsm_out;
 
 endmodule
