@@ -19,10 +19,15 @@ Ren en_s en 1k
 Rforce force 0 1k
 Cforce force 0 10f
 
+.csparam run_end = {t_end}
+
 .control
 set num_threads=1
 save vdd18 en done clipped code4 code3 code2 code1 code0 xtop.drain xtop.xcore.gate
-tran 6.37755p 1200n 0 5p
-let t_stop = 1200n
+* These rows read peaks and no spectrum, so the step limit is 20 ps rather than the whole
+* bench's 5 ps. Without the carrier a 5 ps limit only slowed the search: at ff_cold_hi18 every
+* peak moved by less than 0.2 mV and each run took half the CPU or less.
+tran 6.37755p $&run_end 0 20p
+let t_stop = run_end
 .include $ROOT/benches/whole_code.inc
 .endc
