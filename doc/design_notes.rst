@@ -624,7 +624,67 @@ of the 4.6 mW at ff_hot.
   missing carrier benches (the pull-down sets how fast the input discharges while en is low)
   and bias_mc with the larger foot were not run with it.
 
+- **The smaller last stage, drawn and extracted (attempt 3, not kept).** The core's last stage
+  was redrawn at 15/36 µm (zero DRC errors and an LVS match in ``signoff run
+  signoff/pa_core.toml``). On the pa bench with the extracted core, read at the 0 dBm code
+  interpolated between codes 8, 12, 16, 20, 24, 28 and 31, efficiency rose from 20.9 to 21.7 %
+  at ff_hot, 22.0 to 23.1 % at ff_cold and 23.5 to 24.8 % at ff_cold_hi18, and the driver
+  chain saved 0.23 mW at ff_hot (driver bench). But the slower edges at the gate raised the
+  bias that 0 dBm needs by 25 mV, so the drain took back part of the saving. At ss_cold the
+  gate swing fell from 0.379 to 0.342 V, the 0 dBm code moved from 21.8 to 25.8, code 31 gave
+  only +0.67 dBm, and efficiency fell from 25.3 to 22.9 %, so the weak end of the range would
+  lose its reach. H2 at ff_cold_hi18 stayed within 0.7 dB over four stages (−19.1 dBc at
+  22.5/54 µm, −18.8 at 15/36 µm, −18.9 at 18/43.2 µm, −18.4 at 15/36 µm with a 1.0 pF C_c,
+  all with the driver on the vdd18-level enable), so it is set by the driver and not by the
+  core. The 18/43.2 µm stage gave 21.5 % and the 1.0 pF C_c 21.8 % at ff_hot. None reaches
+  22 % at ff_hot, and the core is unchanged.
+
 Estimated by hand and not simulated: a 4.5 nH inductor gains about four points of network
 efficiency but gives up about 1.2 dB of H2 filtering, more than ff_cold_hi18 has, and an M1
-narrow enough to buy that H2 back (about 30 µm) leaves ss_hot_low short of 0 dBm. The third
-attempt has not been made. The budget stays open on ``signoff/pending``.
+narrow enough to buy that H2 back (about 30 µm) leaves ss_hot_low short of 0 dBm. With three
+attempts recorded the budget stays open on ``signoff/pending`` with its best figure.
+
+CI time
+-------
+
+The CPU figures in this section are user time on this machine, taken from ``ps`` or GNU time
+while other runs shared the cores, so they read somewhat high. The reference deck (the whole
+deck at tt cut at 400 ns, ``set num_threads=1``, ``tran 6.37755p 400n 0 5p``) took 3.61
+CPU-minutes here alone, against 7.0 on the slower machine that sets the budget, so our figures
+are scaled by 1.94.
+
+- **The whole and logic benches timed out on a clean clone.** On the slower machine ``.ci/run``
+  took 102 min and every whole corner and the logic bench hit their time-outs. Here the whole
+  bench at ff_cold and ff_cold_hi18 also hit ``signoff sim``'s 40 min with the machine at a load
+  of about 14, after more than 1150 CPU-s each. Causes: the whole run lasted 1580 ns, of which
+  the second wake-up that loaded the forced code took 450 ns, and the logic bench ran 46 vvp
+  processes, 8 at a time, each of which built the model's 32-code table twice (403 CPU-s in
+  all). Fixes:
+
+  * The whole bench no longer wakes the amplifier a second time. After the calibrated window the
+    bench's stepper drives the neighbour code to the DAC through the force pin while the FSM
+    holds done, and the forced window starts 60 ns after that step. The run ends at 1130 ns, and
+    tt took 767 CPU-s against 1115 (647 to 767 CPU-s over the five corners). At tt every printed
+    figure agrees with the old bench to the last digit printed (code room 1.7936 against
+    1.7937 dB). The forced window reads 0.016 dB higher at ss_cold (step 0.150 to 0.166 dB) and
+    0.007 dB higher at ff_hot, because the neighbour is now measured with the DAC running since
+    the first wake-up rather than 350 ns after a second one. At ff_cold and ff_cold_hi18 the
+    figures agree with the last CI run to its two decimals, and the code room at ff_cold_hi18 is
+    0.0373 against 0.0375 dB.
+  * The late and missing carrier benches read peaks and no spectrum, so their step limit is
+    20 ps. At ff_cold_hi18 the missing carrier bench took 263 against 523 CPU-s, the missing
+    carrier held high 252 against 514, and every peak moved by less than 0.2 mV (1.8670 V).
+  * The late carrier run ends 60 ns after done rather than 250 ns, past the arrival's peak at
+    650 ns and the final code's settling. At ff_cold_hi18 it took 363 CPU-s, against 547
+    with the 20 ps limit alone and more than 700 before, with the peak unchanged at 2.0319 V
+    (ff_cold 1.9992 V).
+  * The logic bench runs the nine cases of a corner in one vvp process, the five corners and
+    the reset test one after another. It took 45 against 403 CPU-s, every case ended at the
+    same code and clipped flag, and the planted trial-level fault still gave 192 failed checks.
+
+  Tried and not used: a 20 ps step limit on the whole deck at the same tolerance ran past the
+  5 ps deck's CPU (238 s against 214 s) without finishing, because the truncation error holds
+  the step near 3.7 ps while the carrier runs. A relative tolerance of 1e-3 with a 10 ps limit
+  took the reference deck from 214 to 128 CPU-s (56 566 points against 108 729), but it
+  changes the integration error of the spectrum, and H2 at ff_cold_hi18 has no margin
+  (−20.04 dBc), so the whole bench keeps 1e-4 and 5 ps.
