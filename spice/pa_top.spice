@@ -1,6 +1,6 @@
 .subckt pa_top rf_in rf_out en clk vref code4 code3 code2 code1 code0 cmp vdd_pa vdd18 vss
 * LOGIC BUFFERS
-* en fans out to the driver's 48 um en nfet, so it gets the strongest buffer
+* en_drv feeds the driver's enable inverter on vdd_pa and the gate of its feedback switch
 Xben_drv en vss vss vdd18 vdd18 en_drv sky130_fd_sc_hd__buf_8
 Xben en vss vss vdd18 vdd18 en_an sky130_fd_sc_hd__buf_2
 Xbc4 code4 vss vss vdd18 vdd18 c4 sky130_fd_sc_hd__buf_2
