@@ -448,11 +448,43 @@ otherwise, pa_core is its capacitance extraction and every other block is schema
      ff_hot near 0 dBm from about 20.9 to 19.3 %. That is weaker than the built design, so it
      was not kept.
 
-  The driver is therefore unchanged. With the new DAC the pa pair gives −0.413 and +0.009 dBm
-  (0.42 dB apart) and H2 −21.37 and −19.03 dBc (2.3 dB apart), against 0.1 and 0.5 dB asked
-  (open, listed). The lever that remains is to keep attempt 3's shifted enable and move XSW
-  out of the carrier's swing, at the middle of a split feedback resistor where x and drv nearly
-  cancel, then retrim the 150 kΩ to bring x's mean back to 0.454 V.
+  With the new DAC the pa pair then gave −0.413 and +0.009 dBm (0.42 dB apart) and H2 −21.37
+  and −19.03 dBc (2.3 dB apart). The lever that remained was to keep attempt 3's shifted
+  enable and move XSW out of the carrier's swing.
+- **The driver's enable moved to the vdd_pa level, with the feedback switch between two RF
+  grounds.** An inverter pair on vdd_pa drives the stack nfet (180 µm) and the hold-high pfet.
+  The feedback is split into two halves (31.3 kΩ in all) with the switch between them, and
+  each switch terminal has its own 0.2 pF MIM capacitor to vss. The pa bench at tt, −20 °C,
+  code 12 (extracted core) gives −0.321 and −0.234 dBm (0.087 dB apart) and H2 −19.63 and
+  −19.68 dBc (0.05 dB apart) at vdd18 1.62 and 1.98 V, against 0.433 and 2.27 dB before. The
+  switch terminals carry 11 to 22 mV of carrier peak to peak, where the old switch at x saw
+  0.73 to 0.89 V. Driver power is at or below the old figure at every CI corner, with 0.3 µW
+  to spare at ff_hot (driver bench).
+- **A feedback switch gated at the vdd_pa level did not conduct at ss_cold.** Both its
+  terminals sit near mid-rail. An lvt transmission gate of 4/16 µm dropped 150 mV (about
+  60 kΩ), put x's mean 48 mV low and the gate swing at 0.145 V. In a DC sweep at ss_cold a
+  10/40 µm gate measured 68 kΩ and a 20/80 µm gate 34 kΩ at 0.5 V. Fix: a 2 µm nfet_01v8 on
+  the vdd18-level en. Between two RF grounds only its DC drop reaches x, and x's mean moves
+  0.13 mV between vdd18 1.62 and 1.98 V (driver bench, tt).
+- **2 to 3 pF on the switch terminals cost phase margin.** The self-bias loop has poles at
+  drv, at the switch terminals and at x. At tt 1.25 pF on each terminal left 42° with no
+  carrier, and 0.2 pF each leaves 53°. The ``driver_loop`` bench (Middlebrook's double
+  injection at drv, en high, no carrier) gives 18.0 to 21.4 dB of loop gain, 8.6 to 38.3 MHz
+  of unity gain and 53 to 71° of phase margin at the five CI corners.
+- **x's mean cannot return to its old value at every corner.** The old switch sat at x with
+  its gate at vdd18 and pumped x up, which put ff_cold and ff_cold_hi18, corners that differ
+  mainly in vdd18, 38 mV apart. A resistive divider gives the same ratio at every corner, so
+  those two now coincide. 480 kΩ (three 160 µm units) gives the smallest worst deviation we
+  found: +9.3, −9.0, −4.9, −17.3 and +20.9 mV at tt, ss_cold, ff_hot, ff_cold and
+  ff_cold_hi18, against the 10 mV asked. 300 kΩ gave +1.3, −14, −15, −27 and +11 mV and 1 MΩ
+  +16, −5, +3, −9 and +29 mV. The ``driver_input_bias`` row holds x's mean between 0.41 and
+  0.51 V, where H2 and efficiency were measured.
+- **The gate swing at ss_cold fell from 0.379 to 0.350 V (three attempts, none kept).** The
+  pump had also lowered drv's duty at ss_cold to 45 %, which suited the slow last stage, and it
+  is now 48 %. Stack nfets of 144, 180 and 216 µm gave 0.345, 0.350 and 0.353 V, and 216 µm
+  raised ff_hot's driver power above the old figure. Pull-downs from 300 kΩ to 2 MΩ peaked at
+  0.355 V, and a 25 µm input capacitor added 13 mV for 0.017 mW at ss_cold. The ss_cold
+  landing on the pa bench moves from code 21.8 to 22.5.
 - **The larger DAC did not start within the search's first step.** The first five-corner
   whole run after the DAC change landed at codes 28, 16 (clipped), 28, 24 and 16, at up to
   +3 dBm. A copy of the whole deck that saved the detector nodes showed almost no carrier at
