@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
 added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8, and a
-review of the built design on the extracted core added E1 to E9, and the review of the new bias
-path's plan (the RF-driven foot, in doc/architecture.rst) added B1 to B4. Each finding below keeps its failing case, its severity, the fix, and
+review of the built design on the extracted core added E1 to E9, the review of the new bias
+path's plan (the RF-driven foot, in doc/architecture.rst) added B1 to B4, and the review of the
+margins, the carrier check, the settings and the CI time added F1 to F10. Each finding below keeps its failing case, its severity, the fix, and
 the test or run that covers it, with its status in this tree. Each figure says whether it comes
 from the schematic or from the extracted core (pa_core extracted, every other block schematic),
 both in ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
@@ -149,9 +150,9 @@ built yet. Every open item is on ``signoff/pending``.
    * - D4
      - The carrier's start kicked the gate 0.4 V high at ff_cold (2.05 V of VDS).
      - medium
-     - rf_in is AC-coupled into the first driver stage, whose input is biased by a 30 kΩ
-       feedback from drv that en opens, and held low by 150 kΩ while disabled. The duty then
-       ramps in over about 36 ns instead of stepping.
+     - rf_in is AC-coupled into the first driver stage, whose input is biased by a feedback
+       from drv (31 kΩ in two halves, with the switch that en opens between them), and held low
+       by 480 kΩ while disabled. The duty then ramps in over tens of ns instead of stepping.
      - VDS at ff_cold on the extracted core: ``whole_missing`` 1.78 V and
        ``whole_missing_high`` 1.88 V (met), ``whole_late`` 1.99 V, where the late carrier leaves
        the search at code 24 (open, listed as a case outside the port rule). All four corners in
@@ -205,22 +206,19 @@ built yet. Every open item is on ``signoff/pending``.
        ss_hot_low at 27 with a code margin of −0.15 dB), so the span is 9 to 27, and ``make
        sweep`` (model, 108 points) lands at codes 8 to 25.
    * - E2
-     - en reaches the gate of the driver's 72 µm stack nfet at the vdd18 level, so the driver's
-       strength follows vdd18. At tt, 1.0 V, −20 °C the whole bench landed at code 14 with H2
+     - en reached the gate of the driver's 72 µm stack nfet at the vdd18 level, so the driver's
+       strength followed vdd18. At tt, 1.0 V, −20 °C the whole bench landed at code 14 with H2
        −21.6 dBc at vdd18 1.62 V and at code 12 with −18.5 dBc at 1.98 V. The DAC's step rose
        17 % over the vdd18 range.
      - high
      - The DAC's unit sources and steering pairs were resized for headroom at 1.62 V, and the
        mirror reference carries sixteen units so that it still starts within about 200 ns of en.
-       Three attempts to move the driver's enable to the vdd_pa level either cost the gate swing
-       at ss_cold or shifted the duty at drv and cost efficiency (design notes), so the driver
-       is unchanged.
+       The driver's stack nfet and hold-high pfet now take en at the vdd_pa level, and its
+       feedback switch sits between two RF grounds (F1, F6).
      - ``dac`` at tt: the fitted step moves +2.2 % from vdd18 1.62 to 1.98 V at −20 °C and at
-       85 °C, the offset −0.2 and −0.5 % (met). ``pa`` at tt, −20 °C, code 12 (before the
-       reference change): 0.42 dB and 2.3 dB of H2 between 1.62 and 1.98 V against 0.1 and
-       0.5 dB (open). ``whole`` at tt, 1.0 V, −20 °C (extracted core): code 14, −0.06 dBm, H2
-       −22.1 dBc at 1.62 V and code 13, −0.05 dBm, H2 −19.1 dBc at 1.98 V (open at 1.98 V,
-       listed with three attempts).
+       85 °C, the offset −0.2 and −0.5 % (met). ``pa`` at tt, −20 °C, code 12 (extracted core):
+       0.087 dB of power and 0.05 dB of H2 between 1.62 and 1.98 V against 0.1 and 0.5 dB (met,
+       was 0.43 and 2.3 dB). The whole pair is under F1.
    * - E3
      - ``detector_mc`` σ was 0.150 dB, the whole of the budget's 0.45 dB at 3σ.
      - high
@@ -271,7 +269,7 @@ built yet. Every open item is on ``signoff/pending``.
        feeds it a table where no point holds).
    * - E7
      - With the trip at tt's half step, a 0.30 dB step, −0.135 dB of detector error and a
-       0.05 dB reading error, |P(c)| reaches 0.35 dB and the worst landing 0.65 dB.
+       0.05 dB reading error, P(c) reaches −0.35 dB and the worst landing 0.65 dB.
      - medium
      - The trip sits at half the strongest corner's step above 0 dBm, +0.185 dB from the
        0.369 dB step at ff_cold_hi18's landing (``whole``, extracted core).
@@ -336,3 +334,94 @@ built yet. Every open item is on ``signoff/pending``.
      - ``signoff run`` runs the corners side by side on the 8 cores. The plan's row is the
        CI time as run.
      - ``.ci/run`` on a clean clone (time in the README).
+   * - F1
+     - H2 missed −20 dBc inside the range because the driver still followed vdd18: −18.0 dBc at
+       ss, res and cap low, 1.05 V, vdd18 1.98 V, −20 °C and −19.1 dBc at tt, 1.0 V, vdd18
+       1.98 V, −20 °C (whole bench, extracted core), and 32 of the 108 sweep points (model). At
+       the CI corners H2 was −20.0 dBc at ff_cold_hi18 and efficiency 20.2 % at ff_hot.
+     - high
+     - The stack nfet (180 µm) and the hold-high pfet take en through an inverter pair on
+       vdd_pa, and the feedback switch sits between two RF grounds in the split feedback (F6).
+       The smaller last stage was drawn and extracted as the third efficiency attempt and not
+       kept (design notes).
+     - ``pa`` at tt, −20 °C, code 12: 0.087 dB and 0.05 dB between vdd18 1.62 and 1.98 V (met).
+       ``whole`` at the five CI corners (extracted core): H2 at most −21.5 dBc, at ff_cold_hi18
+       (met, 1 dB margin). Efficiency 20.1 % at ff_hot and 21.2 % at ff_cold against the 22 %
+       budget (open, three attempts, listed). The crossings, make sweep and make mismatch have
+       not been rerun on this driver (open, listed as ``h2_margin_21``).
+   * - F2
+     - A weak part whose trip lies just above P(30) reads low at every trial and falls back to
+       code 8, about 6 dB low.
+     - high
+     - A carrier check before the search, after which a search that reads low throughout holds
+       code 31. Planned in doc/architecture.rst, not built.
+     - Logic bench cases and make mismatch at ss_hot_low, when built (open, listed as
+       ``carrier_check``).
+   * - F3
+     - The −5 dBm setting on today's detector gives σ 0.29 dB, and a switched divider cannot
+       restore it without ten times the port capacitance.
+     - high
+     - One fixed detector sized for the −5 dBm row, with only Δ moving. Planned, not built.
+     - ``detector_mc`` at both settings, when built (open, listed as ``setting_minus5dbm``).
+   * - F4
+     - P(code 0) is about −5.5 dBm at ff_cold_hi18, so −5 dBm cannot land there.
+     - high
+     - 0.56 of M1 stays on at −5 dBm, or a foot or pedestal moves with the setting. Planned,
+       not built.
+     - −5 dBm landings at the five CI corners and the crossings, when built (open, listed as
+       ``setting_minus5dbm``).
+   * - F5
+     - The carrier check's window with today's detector is 2.9 dB at 0 dBm and empty at −5 dBm,
+       and a false "seen" followed by an all-low search would hold code 31.
+     - high
+     - The check runs in the 0 dBm configuration near −10 dBm, with the larger detector of F3.
+       Planned, not built.
+     - ``whole_missing`` and ``whole_missing_high`` across mismatch samples, when built (open,
+       listed as ``carrier_check``).
+   * - F6
+     - One capacitor at the middle of the split feedback leaves the switch's far terminal with
+       6 to 61 % of x's swing.
+     - medium
+     - Each switch terminal has its own 0.2 pF MIM capacitor to vss. 1.25 pF each left 42° of
+       phase margin at tt, so the capacitors are smaller than the 2 to 3 pF first estimated.
+     - ``driver`` at the five CI corners: 11 to 22 mV of carrier peak to peak at the switch
+       terminals, rows ``driver_switch_swing_drv`` and ``driver_switch_swing_x`` (met), with a
+       planted fault that leaves one capacitor out (52 to 60 mV, caught). ``driver_loop``:
+       53 to 71° of phase margin at the five CI corners (row ``driver_phase_margin``, met).
+       ``driver_startup``: x settles within 2 mV in 31 to 99 ns from en and 68 to 147 ns after
+       a late carrier (met). x's mean lies 9 to 21 mV from its old value at ff_cold and
+       ff_cold_hi18 against 10 mV (open, listed as ``driver_x_mean_10mv``).
+   * - F7
+     - With en just after a clock edge only two checks fit in the 1 µs from en.
+     - medium
+     - The time-out at the checks that fit, stated as a window in the datasheet. Planned, not
+       built.
+     - ``whole_late`` inside the window and a second late case outside it, when built (open,
+       listed as ``carrier_check``).
+   * - F8
+     - The trap's estimates understate its H3 rise and ignore its detuning.
+     - low
+     - The plan counts on about 4 dB and chooses the placement from a full-network corner run.
+     - The trap's own work (open, listed as ``h2_trap``).
+   * - F9
+     - ``.ci/run`` on a clean clone took 102 min on a slower machine of the same kind, and the
+       whole and logic benches timed out.
+     - high
+     - The whole bench steps the DAC to the neighbour code instead of waking a second time
+       (1130 ns against 1580 ns), the late and missing carrier benches step up to 20 ps and the
+       late run ends 60 ns after done, the logic bench runs each corner's cases in one process,
+       and every time-out is at least three times its bench's CPU on the reference scale
+       (design notes).
+     - ``.ci/run`` on a clean clone with an empty HOME, its wall time and CPU printed, and the
+       table of bench CPU in the README.
+   * - F10
+     - The first daily command, ``make designmap POUT=0 VDD=1.0 QIND=10 CORNER=tt``, exited 2
+       with no point marked, and the map's H2 was 4 to 6 dB pessimistic and its H3 about
+       10 dB optimistic against the whole bench.
+     - medium
+     - When no point holds every corner, the map marks the point with the highest worst-corner
+       efficiency among those that hold the stress limits and reach the target, prints each
+       rule it misses and by how much, and exits 0. The harmonic estimates are not worked on.
+     - ``tests/test_designmap.py`` feeds a table where no point holds every corner and expects
+       the marked compromise and its misses (met). ``make designmap`` at tt exits 0 with the
+       compromise marked (met). The map's harmonics (open, listed as ``designmap_harmonics``).
