@@ -547,22 +547,26 @@ Unmet and listed items
 
 Every item below is on ``signoff/pending`` with its figure.
 
-- **Landing span (E1)**: the five CI corners land at codes 9 to 24 on the extracted core, and
-  the step at ff_cold_hi18's landing is 0.37 dB against a 0.25 dB budget. Three attempts on
-  the bias path are recorded in the design notes, and none is kept.
-- **Code margin goal**: 0.04 − 0.28 = −0.24 dB at ff_cold_hi18 against 0.
+- **Landing span (E1)**: the five CI corners land at codes 9 to 25 on the extracted core, and
+  the step at the strong corners' landing is 0.38 dB against a 0.25 dB budget. Three attempts
+  on the bias path are recorded in the design notes, and none is kept.
+- **Code margin goal**: 0.039 − 0.28 = −0.24 dB at ff_cold and ff_cold_hi18 against 0, and the
+  worst landing plus 3σ of the threshold is 0.95 dB against the calibration budget's 0.9 dB
+  (the specification's 1.0 dB is met).
 - **Late carrier** (outside the port rule, which asks for the carrier before en). A carrier
-  that starts 400 ns after en leaves the search unclipped at a high code, and VDS reaches
-  2.03 V at ff_cold_hi18. A carrier that is missing through the search now ends clipped at
-  code 8, below every corner's landing.
-- **vdd18 at 1.98 V with a cold die**: H2 −19.1 dBc at tt, 1.0 V, −20 °C, and −17.8 dBc with
-  resistors and capacitors low (whole bench, extracted core). The driver still takes en at
-  the vdd18 level (E2).
+  that starts 400 ns after en leaves the search unclipped at code 16, and VDS reaches 2.03 V at
+  ff_cold_hi18. A carrier that is missing through the search ends clipped at code 8, below
+  every corner's landing. The carrier check before the search is planned and not built.
+- **Driver input bias**: x's mean lies 17 and 21 mV from its old value at ff_cold and
+  ff_cold_hi18 against 10 mV, with the enable at the vdd_pa level.
+- **H2 margin of 1 dB**: met at the five CI corners (−21.5 dBc at worst); the range record
+  below gives the crossings, sweep points and mismatch samples.
 - **Detector systematic error** with −22 dBc harmonics (−0.16 to +0.19 dB against ±0.06 dB)
   and its recovery from a 6 dB step at ff_hot (−0.057 dB against 0.05 dB).
-- **Efficiency budget of 22 %**: 20.2 % at ff_hot and 21.7 % at ff_cold on the extracted core.
-- **Range record**: one mismatch sample (ff_cold_hi18, sample 3) stopped on a timestep error
-  after its landing, and the crossing at ss, 0.95 V, 85 °C lands at code 27 with a code margin
-  of −0.15 dB (whole bench).
-- **Stretch rows**: 30 % efficiency at tt and −25 dBc of H2 at tt and ff_cold_hi18, and of H3
-  at ff_cold, are missed.
+- **Efficiency budget of 22 %**: 20.1 % at ff_hot and 21.2 % at ff_cold on the extracted core,
+  three attempts recorded.
+- **Not built**: the carrier check, the −5 dBm setting and the second-harmonic trap.
+- **Design map**: no point holds every corner, so ``make designmap`` marks a compromise, and
+  its H2 and H3 estimates are not yet within 2 dB of the whole bench.
+- **Stretch rows**: 30 % efficiency at tt and −25 dBc of H2 and H3 at the strong corners are
+  missed.

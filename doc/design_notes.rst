@@ -485,6 +485,15 @@ otherwise, pa_core is its capacitance extraction and every other block is schema
   raised ff_hot's driver power above the old figure. Pull-downs from 300 kΩ to 2 MΩ peaked at
   0.355 V, and a 25 µm input capacitor added 13 mV for 0.017 mW at ss_cold. The ss_cold
   landing on the pa bench moves from code 21.8 to 22.5.
+- **H2 at a cold die with the passives low still misses after the driver change.** The whole
+  bench on the extracted core (outside CI) gives −18.9 dBc at ss, res and cap low, 1.05 V,
+  vdd18 1.98 V, −20 °C (−18.0 before) and −19.6 dBc at tt, res and cap low, 1.0 V, 1.98 V,
+  −20 °C (−17.8 before), and at tt, 1.0 V, −20 °C −20.99 and −20.52 dBc at vdd18 1.62 and
+  1.98 V. So the vdd18 dependence is gone, and what remains follows the cold die and the low
+  capacitor corner. Levers tried for H2 so far: the driver's enable (this change, 0.9 to 1.8 dB
+  at those points), the core's last stage at 15/36, 18/43.2 and 22.5/54 µm (H2 at ff_cold_hi18
+  within 0.7 dB, pa bench, old driver) and a 1.0 pF C_c (0.7 dB worse). The second-harmonic
+  trap is the planned lever, and the H2 margin stays listed.
 - **The larger DAC did not start within the search's first step.** The first five-corner
   whole run after the DAC change landed at codes 28, 16 (clipped), 28, 24 and 16, at up to
   +3 dBm. A copy of the whole deck that saved the detector nodes showed almost no carrier at

@@ -11,7 +11,7 @@ on target at whatever process, supply and temperature it finds.
  rf_in ─>[pa_driver]─ drv ─>┌─ pa_core (drawn) ───────┐  │
  en ────>│                  │ last inverter ─ C_c ─┐   │  │
                             │           gate ──────┴─ M1 drain ── Cs ──┬── rf_out ─> 50 Ω
-                            │ R_F ─ R_B‖C_B ─ RF foot  │               Cp
+                            │ R_F ─ R_B ─ foot diode   │               Cp
                             └──▲──────────────────────┘               │
                                │ ibias                                 │
  code[4:0] ───────────────>[bias_dac]                  [peak_detector]<┘<── vref
@@ -32,6 +32,11 @@ The gate bias is the DAC's current through R_F and R_B into a static foot diode,
 A bias path with an RF-driven foot, meant to make the landings independent of the driver's
 swing, was planned, reviewed and built, and was not kept because the extracted core could no
 longer reach 0 dBm at ss_cold (`doc/architecture.rst`).
+
+The driver's first stage is AC-coupled to rf_in and biased at its switching point by a
+feedback from drv, split in two halves with the enable switch between two RF grounds. Its stack
+nfet and hold-high pfet take en through an inverter pair on vdd_pa, so the driver's strength no
+longer follows vdd18.
 
 ## Ports
 
