@@ -67,8 +67,9 @@ built yet. Every open item is on ``signoff/pending``.
      - One landing per corner samples the quantisation once, so the budget can pass on a lucky
        landing.
      - medium
-     - Code override (code_in, code_load). The whole bench runs a second wake-up with the code
-       forced to c + 1 (c − 1 at 31) and prints ``pout_worst_db``.
+     - Code override (code_in, code_load) for production test. After the calibrated window the
+       whole bench's stepper drives c + 1 (c − 1 at 31) to the DAC and the bench prints
+       ``pout_worst_db``.
      - ``tests/test_whole_measure.py`` (P(c) = −0.12 dB and P(c+1) = +0.18 dB give 0.42 dB, both
        orders, missing input fails) passes. Row ``pout_quantised`` is met at the four corners,
        at most 0.78 dB (ff_hot).

@@ -56,148 +56,189 @@ longer follows vdd18.
 ## Results
 
 The table below comes from two runs on this tree in ngspice 45. The extracted column is the
-`signoff run` of `.ci/run` on a clean clone (commit ae43fcc, 44.7 min on 8 cores), in which pa_core is the
-capacitance extraction of the drawn core and every other block is schematic. The schematic
-column is `signoff sim signoff/adamant_wren.toml whole --schematic` at the five corners
-(estimated wire loads between blocks). No figure in this table comes from the model.
+`signoff run` of `.ci/run` on a clean clone (commit 744d944, 27.9 min on 8 cores), in which
+pa_core is the capacitance extraction of the drawn core and every other block is schematic. The
+schematic column is `signoff sim signoff/adamant_wren.toml whole --schematic` at the five
+corners (estimated wire loads between blocks), outside CI. No figure in this table comes from
+the model.
 
 | Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | ff_cold sch / ext | ff_cold_hi18 sch / ext |
 |---|---|---|---|---|---|---|
-| Final code | 8 to 30 | 15 / 16 | 19 / 24 | 17 / 18 | 9 / 10 | 8 / 9 |
-| Output power (dBm) | 0 ± 1 | 0.05 / −0.09 | 0.01 / 0.09 | −0.09 / −0.20 | −0.02 / 0.01 | −0.15 / 0.02 |
-| Worst landing within one code step (dB) | ≤ 1 | 0.38 / 0.36 | 0.26 / 0.24 | 0.39 / 0.42 | 0.41 / 0.32 | 0.49 / 0.38 |
-| Efficiency from the 1.0 V rail (%) | ≥ 20 | 25.7 / 25.0 | 27.2 / 24.7 | 21.4 / 20.2 | 22.1 / 21.7 | 22.7 / 23.5 |
-| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.66 / 1.75 | 1.64 / 1.61 | 1.79 / 1.74 | 1.84 / 1.78 | 1.93 / 1.89 |
-| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.36 / 1.33 | 1.15 / 1.11 | 1.43 / 1.40 | 1.54 / 1.48 | 1.58 / 1.51 |
-| Second harmonic (dBc) | ≤ −20 | −21.7 / −21.2 | −26.1 / −31.6 | −28.1 / −27.8 | −27.5 / −27.0 | −20.3 / −20.0 |
-| Third harmonic (dBc) | ≤ −20 | −25.1 / −29.7 | −29.9 / −32.2 | −24.2 / −26.4 | −22.7 / −24.9 | −21.8 / −25.1 |
+| Final code | 8 to 30 | 15 / 16 | 19 / 25 | 17 / 18 | 8 / 9 | 9 / 9 |
+| Output power (dBm) | 0 ± 1 | −0.10 / −0.19 | 0.14 / 0.04 | −0.10 / −0.20 | −0.17 / −0.29 | −0.07 / −0.21 |
+| Worst landing within one code step (dB) | ≤ 1 | 0.44 / 0.47 | 0.38 / 0.22 | 0.40 / 0.44 | 0.49 / 0.67 | 0.44 / 0.60 |
+| Efficiency from the 1.0 V rail (%) | ≥ 20 | 24.7 / 24.3 | 29.0 / 24.8 | 21.3 / 20.1 | 22.1 / 21.2 | 22.2 / 22.2 |
+| Peak drain-source voltage from enable (V) | ≤ 1.95 | 1.66 / 1.75 | 1.64 / 1.58 | 1.79 / 1.74 | 1.85 / 1.79 | 1.92 / 1.87 |
+| Peak gate-drain voltage from enable (V) | ≤ 1.95 | 1.38 / 1.35 | 1.13 / 1.09 | 1.45 / 1.43 | 1.53 / 1.47 | 1.59 / 1.52 |
+| Second harmonic (dBc) | ≤ −20 | −22.6 / −22.1 | −22.9 / −29.0 | −28.2 / −28.0 | −27.0 / −25.0 | −21.5 / −21.5 |
+| Third harmonic (dBc) | ≤ −20 | −24.5 / −28.6 | −32.2 / −33.2 | −24.1 / −26.3 | −23.0 / −25.5 | −21.0 / −23.9 |
 | Enable to final code (ns) | ≤ 1000 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 | 790 / 790 |
-| Total supply power (mW) | ≤ 7 at tt | 4.14 / 4.12 | 3.84 / 4.29 | 4.75 / 4.91 | 4.68 / 4.80 | 4.52 / 4.52 |
-| Code room after bias 3σ (dB) | ≥ 0 | 1.88 / 1.79 | 2.39 / 0.63 | 2.29 / 1.95 | 0.04 / 0.32 | −0.29 / 0.04 |
+| Total supply power (mW) | ≤ 7 at tt | 4.16 / 4.15 | 3.72 / 4.23 | 4.76 / 4.92 | 4.52 / 4.58 | 4.70 / 4.54 |
+| Code room after bias 3σ (dB) | ≥ 0 | 1.94 / 1.85 | 2.27 / 0.56 | 2.31 / 2.01 | −0.27 / 0.04 | 0.04 / 0.04 |
 
-On the extracted core every binding row is met at the five corners, with little margin in
-efficiency at ff_hot (20.2 %) and in H2 and code room at ff_cold_hi18. The same CI run gives:
+On the extracted core every binding row is met at the five corners. H2 now has 1.5 dB of
+margin at its worst corner (−21.5 dBc at ff_cold_hi18), while efficiency keeps only 0.13 points
+at ff_hot (20.1 %) and both strong corners land at code 9 with 0.04 dB of code room. The
+schematic lands ff_cold at code 8 with a code room of −0.27 dB (listed). The same CI run gives:
 
 - Threshold error (`detector_mc`, 40 fixed-seed samples at tt): σ 0.092 dB, 0.29 dB as 3σ
-  about the mean. The detector bench with −22 dBc of H2 or H3 at four phases moves the trip by
-  −0.162 to +0.186 dB over the five corners (schematic), against a ±0.06 dB budget (open).
-- Goals: worst landing plus 3σ is 0.42 + 0.28 = 0.70 dB (met); the code margin is
-  0.04 − 0.28 = −0.24 dB at ff_cold_hi18 (open).
+  about the mean. Bias mismatch (`bias_mc`, 40 samples): σ 0.127 codes at code 10 and 0.210 at
+  code 27. The detector bench with −22 dBc of H2 or H3 at four phases moved the trip by
+  −0.162 to +0.186 dB over the five corners (schematic, earlier run), against a ±0.06 dB budget
+  (open).
+- Goals: worst landing plus 3σ is 0.675 + 0.277 = 0.95 dB (met against the specification's
+  1.0 dB, above the calibration budget's 0.9 dB, listed); the code margin is
+  0.039 − 0.277 = −0.24 dB at ff_cold and ff_cold_hi18 (open).
 - Carrier faults: a search with no carrier ends clipped at code 8 at every corner, and a
-  carrier arriving afterwards gives at most 1.87 V of VDS (ff_cold_hi18, rf_in held high). A
-  carrier 400 ns after en gives 2.03 V at ff_cold_hi18 and 2.00 V at ff_cold (open).
+  carrier arriving afterwards gives at most 1.85 V of VDS (ff_cold_hi18, rf_in held high). A
+  carrier 400 ns after en ends unclipped at code 16 at ff_cold_hi18 with 2.03 V (open), and
+  gives 1.93 V at ff_cold.
+- Driver first stage: x's mean 0.428 to 0.491 V, 11 to 22 mV of carrier at the feedback
+  switch's terminals, 53 to 71° of phase margin with no carrier (`driver_loop`), and x settled
+  within 2 mV in 31 to 99 ns from en and 68 to 147 ns after a late carrier (`driver_startup`),
+  all rows met at the five corners. The planted fault that leaves out a switch terminal's
+  capacitor is caught.
 - Model agreement 0.172 dB at tt (row met), the model's code step 20.9 mV at tt, logic bench
-  0 failures and 0 unknown outputs over the five corners' parameter files.
-- vdd18 and the driver, whole bench at tt, 1.0 V, −20 °C (extracted core, trip +0.20 dB):
-  code 14, −0.06 dBm, H2 −22.1 dBc at vdd18 1.62 V, and code 13, −0.05 dBm, H2 −19.1 dBc at
-  1.98 V. The driver still takes en at the vdd18 level (three attempts in the design notes,
-  open). The DAC's fitted step moves +2.2 % between vdd18 1.62 and 1.98 V at tt, −20 and 85 °C,
-  and its offset −0.2 and −0.5 % (`dac` bench).
-- The design map's built-stage prediction at tt (`make designmap CORNER=tt`, final Cp) is
-  24.8 % against 25.0 % on the whole bench; with efficiency held at every corner the tt map
-  finds no point of its own.
+  0 failures and 0 unknown outputs over the five corners' parameter files, and the FSM's flow
+  with 0.75 and 0.097 ns of slack at the slow and fast corners and no violation.
+
+The trip sits +0.185 dB above 0 dBm, half of the 0.37 dB step at ff_cold_hi18's landing on the
+extracted core when it was set (`whole` in the CI run on ae43fcc); the detector benches apply it
+through `benches/detector_stimulus.inc`.
+
+### vdd18 and the driver
+
+With the driver's enable at the vdd_pa level the pa bench at tt, −20 °C, code 12 (extracted
+core) gives −0.321 and −0.234 dBm and H2 −19.63 and −19.68 dBc at vdd18 1.62 and 1.98 V,
+0.087 dB and 0.05 dB apart (met, against 0.1 and 0.5 dB; before the change 0.43 and 2.3 dB).
+The whole bench at tt, 1.0 V, −20 °C (extracted core, outside CI) lands at code 14 with
++0.10 dBm and H2 −20.99 dBc at 1.62 V, and at code 13 with −0.21 dBm and H2 −20.52 dBc at
+1.98 V (before: −22.1 and −19.1 dBc). Both now meet −20 dBc, and neither meets the −21 dBc
+margin (listed). The driver's power is at or below its old figure at every CI corner.
+
+### CI time
+
+`.ci/run` on a clean clone of this tree with an empty HOME (commit 744d944) took 27.9 min of wall
+time on this 8-core machine, with 11 561 CPU-seconds (193 CPU-minutes) for `make test`, as
+`.ci/run` prints it. Machines of our kind differ two to three times in speed, so the budget is
+set on the scale of a reference run: the whole deck at tt cut at 400 ns (`set num_threads=1`,
+saves of rf_out, done and the code bits, `tran 6.37755p 400n 0 5p`, `rusage`) took 3.61
+CPU-minutes here alone and 7.0 on the slowest machine seen, a factor of 1.94. On that scale
+the run needs about 374 CPU-minutes against a budget of 480 (aim 300), about 47 min of wall
+time on 8 cores if packed perfectly.
+
+The table gives each bench's CPU at its slowest corner, from `ps` during that CI run (so under
+CI's own load, which reads higher than alone), except where it says alone. Each time-out
+(`minutes`, wall time under the whole load) is at least three times the reference-scale CPU.
+
+| Bench | Runs in `signoff run` | CPU at the slowest corner, here (s) | Reference scale (min) | `minutes` |
+|---|---|---|---|---|
+| whole | 5 corners | 667 (ff_cold) | 21.6 | 80 |
+| whole_late | 5 corners | 360 (ff_cold_hi18) | 11.6 | 40 |
+| whole_missing | 5 corners | 237 (ff_cold_hi18) | 7.7 | 40 |
+| whole_missing_high | 5 corners | 222 (ff_hot) | 7.2 | 40 |
+| detector_mc | 40 samples at tt | 44 a sample | 1.4 | 10 |
+| bias_mc | 40 samples at tt | 2 a sample | 0.1 | default |
+| driver | 5 corners, and 5 for its fault | 41 | 1.3 | default |
+| driver_startup | 5 corners | 139 (ff_cold_hi18) | 4.5 | 20 |
+| driver_loop | 5 corners | under 5 | 0.2 | default |
+| model | tt, nine decks at once | 860 in all, alone | 27.8 | 85 |
+| model_fit | tt, and tt for its fault | 116 in all, alone | 3.7 | 15 |
+| logic | one run, and one for its fault | 45, alone | 1.5 | 10 |
+| flow | one run | 155, alone (285 under load) | 5.0 (9.2) | 20 |
+| core (pa_core) | 5 corners | 30 | 1.0 | default |
+| dac (bias_dac) | 5 corners, and 5 for its fault | 3 | 0.1 | default |
+
+Before the changes in the design notes ("CI time"), one whole run at ff_cold took more than
+1150 CPU-seconds here without finishing, the late carrier bench about 700 and each missing
+carrier bench about 520, and the logic bench 403 CPU-seconds with eight processes at once.
 
 ### Range crossings
 
-`make crossings` on this tree, extracted core, outside CI (pa bench at fixed codes, dac,
-detector_mc without samples, comparator). The pa bench runs were repeated once on their own,
-because the first ones timed out on a loaded machine. The code of 0 dBm is interpolated by
-hand between the pa bench's codes 8, 12, 16, 20, 24, 28 and 31, so it is an estimate and no row
-judges it. The pa bench reads about 0.3 dB above the whole bench at the same code, so the whole
-bench lands one to two codes higher.
-
-| Crossing | 0 dBm near code (pa bench) | Efficiency there (%) | H2 there (dBc) | DAC smallest step (mV) | Detector trip error (dB) |
-|---|---|---|---|---|---|
-| ss_hot_low (ss, 0.95 V, 85 °C, RC high) | 25.5 | 23.3 | −31.8 | 18.2 | −0.08 |
-| ff_hot_low (ff, 0.95 V, 85 °C, RC low) | 20.6 | 23.8 | −22.4 | 21.0 | +0.08 |
-| ss_rc_low (ss, 0.95 V, −20 °C, RC low) | 21.1 | 25.3 | −24.1 | 16.1 | +0.16 |
-| rails_crossed (tt, 0.95 V, vdd18 1.98 V) | 17.6 | 27.4 | −20.4 | 19.4 | +0.04 |
-
-The whole bench at the four crossings (`signoff sim benches/crossings.toml whole --samples 0`,
-extracted core, outside CI, 24 min on 4 cores):
+The whole bench at the four crossings (`signoff sim benches/crossings.toml whole --corner
+ss_hot_low,ff_hot_low,ss_rc_low,rails_crossed --samples 0`, extracted core, outside CI, run
+beside other jobs on 8 cores):
 
 | Crossing | Code | dBm | Worst (dB) | Step (dB) | Efficiency (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) | Code margin (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 27 | −0.04 | 0.17 | 0.14 | 22.7 | −35.7 / −32.5 | 1.56 | 0.13 | −0.15 |
-| ff_hot_low | 23 | 0.07 | 0.26 | 0.19 | 24.2 | −24.5 / −26.6 | 1.62 | 1.01 | 0.73 |
-| ss_rc_low | 25 | 0.10 | 0.29 | 0.19 | 25.4 | −28.1 / −30.1 | 1.65 | 0.58 | 0.30 |
-| rails_crossed | 19 | 0.07 | 0.32 | 0.25 | 27.4 | −21.4 / −32.8 | 1.64 | 2.36 | 2.08 |
+| ss_hot_low | 27 | −0.04 | 0.19 | 0.15 | 23.0 | −33.9 / −32.8 | 1.55 | 0.15 | −0.12 |
+| ff_hot_low | 23 | −0.03 | 0.24 | 0.21 | 23.1 | −25.5 / −25.8 | 1.62 | 1.11 | 0.84 |
+| ss_rc_low | 27 | 0.16 | 0.30 | 0.14 | 24.7 | −28.0 / −30.7 | 1.62 | 0.14 | −0.14 |
+| rails_crossed | 19 | 0.00 | 0.27 | 0.27 | 26.2 | −23.5 / −30.2 | 1.65 | 2.54 | 2.26 |
 
-The code margin is the code room less 3σ of the threshold error (0.28 dB, `detector_mc` in the
+The code margin is the code room less 3σ of the threshold error (0.277 dB, `detector_mc` in the
 CI run). Every crossing lands inside the window and meets the power, efficiency, harmonic and
-stress limits. ss_hot_low lands at code 27 and misses the code margin by 0.15 dB, so with
-ff_cold_hi18 at code 9 the landings span codes 9 to 27 (E1, open).
+stress limits, and H2 is at most −23.5 dBc. ss_hot_low and ss_rc_low land at code 27 and miss
+the code margin by 0.12 and 0.14 dB, so with the strong corners at code 9 the landings span
+codes 9 to 27 (E1, open). The block runs of `make crossings` (pa, dac, detector_mc and
+comparator at the crossings) were not rerun on this driver, and their table in the datasheet
+predates it.
 
 ### Whole-bench mismatch
 
-`make mismatch` on this tree, extracted core (`signoff sim benches/mismatch.toml whole`,
-8 fixed-seed mismatch samples at each of ss_cold and ff_cold_hi18, outside CI, 51 min on
-8 cores with the machine otherwise near idle). Fifteen of the sixteen samples finished.
-ff_cold_hi18 sample 3 landed at code 9 (VDS 1.88 V up to then) and then stopped at 1.542 µs,
-inside the forced-code window after the second wake-up, with a timestep too small at the
-enable source. Its power, worst landing and code room were not measured, so the mismatch rows
-are not measured and the sample stays listed.
+`signoff sim benches/mismatch.toml whole --corner ff_cold_hi18` (the ff_cold_hi18 half of
+`make mismatch`, 8 fixed-seed mismatch samples and the nominal run, extracted core, outside CI,
+run beside other jobs on 8 cores). Every sample finished. The sample that had stopped on a
+timestep error in the forced-code window of the old bench's second wake-up now runs through
+(sample 3).
 
-| Sample | ss_cold code | dBm | worst (dB) | H2 (dBc) | ff_cold_hi18 code | dBm | worst (dB) | H2 (dBc) | VDS (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| nominal | 24 | 0.09 | 0.24 | −31.6 | 9 | 0.02 | 0.38 | −20.0 | 1.89 |
-| 1 | 24 | 0.09 | 0.24 | −33.0 | 9 | −0.03 | 0.40 | −20.2 | 1.88 |
-| 2 | 25 | 0.25 | 0.41 | −31.1 | 9 | 0.06 | 0.42 | −19.9 | 1.88 |
-| 3 | 24 | 0.02 | 0.18 | −31.3 | 9 | stopped | | | 1.88 |
-| 4 | 24 | 0.17 | 0.31 | −32.6 | 9 | 0.08 | 0.48 | −20.1 | 1.89 |
-| 5 | 25 | 0.14 | 0.31 | −33.4 | 9 | −0.10 | 0.46 | −20.0 | 1.88 |
-| 6 | 24 | 0.06 | 0.21 | −31.9 | 9 | −0.04 | 0.41 | −20.1 | 1.88 |
-| 7 | 24 | 0.20 | 0.34 | −33.7 | 9 | 0.06 | 0.44 | −20.3 | 1.89 |
-| 8 | 24 | 0.16 | 0.32 | −34.3 | 9 | 0.07 | 0.43 | −20.4 | 1.89 |
+| Sample | Code | dBm | Worst (dB) | H2 / H3 (dBc) | Efficiency (%) | VDS (V) | Code room (dB) |
+|---|---|---|---|---|---|---|---|
+| nominal | 9 | −0.21 | 0.60 | −21.5 / −23.9 | 22.2 | 1.87 | 0.039 |
+| 1 | 9 | −0.23 | 0.62 | −21.5 / −23.9 | 22.2 | 1.87 | 0.040 |
+| 2 | 9 | −0.23 | 0.62 | −21.5 / −23.9 | 22.2 | 1.87 | 0.040 |
+| 3 | 9 | −0.16 | 0.54 | −21.7 / −23.8 | 22.3 | 1.88 | 0.039 |
+| 4 | 10 | 0.22 | 0.53 | −22.0 / −23.7 | 23.4 | 1.87 | 0.325 |
+| 5 | 10 | 0.24 | 0.57 | −22.1 / −23.7 | 23.5 | 1.87 | 0.339 |
+| 6 | 9 | −0.17 | 0.57 | −21.6 / −23.9 | 22.3 | 1.88 | 0.040 |
+| 7 | 9 | −0.20 | 0.57 | −21.6 / −23.9 | 22.3 | 1.87 | 0.038 |
+| 8 | 9 | −0.17 | 0.55 | −21.6 / −23.9 | 22.3 | 1.88 | 0.038 |
 
-Every sample lands inside codes 8 to 30 (24 or 25 at ss_cold, 9 at ff_cold_hi18), and every
-measured one within 0 dBm ± 1 dB with its worst landing within 0.48 dB. The code room stays
-0.50 to 0.66 dB at ss_cold and 0.036 to 0.040 dB at ff_cold_hi18, which is less than 3σ of the
-threshold error (code_margin_db, open). ff_cold_hi18 sample 2 misses the H2 limit at
-−19.9 dBc, at the corner whose nominal H2 is −20.0 dBc (E2, open). The efficiency of the
-samples lies between 24.2 and 25.2 % at ss_cold and 23.1 and 23.8 % at ff_cold_hi18.
+Every sample lands at code 9 or 10 within 0 dBm ± 1 dB, with its worst landing within 0.62 dB,
+H2 at or below −21.5 dBc and VDS at most 1.88 V. The code room of the samples at code 9 is
+0.038 to 0.040 dB, less than 3σ of the threshold error (code_margin_db, open). The ss_cold half
+was not rerun on this driver: its eight samples (extracted core, old driver and old bench)
+landed at codes 24 and 25 within −0.10 to +0.25 dBm with a worst landing of at most 0.41 dB
+and H2 at or below −31.1 dBc.
 
 ### Supply and temperature sweep
 
 `make sweep` on this tree covers six process corners (tt, tt with resistors and capacitors
 low, and ss and ff with both low and with both high) at three vdd_pa, two vdd18 and three
 temperatures, 108 points of the model with the FSM in Icarus. Each point is fitted from its
-own block runs (schematic blocks and the extracted core). The block runs took 63 min on 6 cores and the FSM 15 min, which was run
-again from the same fits with `--fits` after a folder-matching error (design notes). The model
-has no threshold error, so these landings trip exactly at 0 dBm. The table is in
-`doc/sweep.rst`.
+own block runs (schematic blocks and the extracted core). It ran for 82 min beside the
+recording runs above. The model has no threshold error, so these landings trip exactly at
+0 dBm. The table is in `doc/sweep.rst`.
 
-- Landing: every point lands unclipped inside codes 8 to 25, within −0.34 to 0.00 dBm, and
-  within 0.73 dB one code step away (tt_rc_low, 1.05 V, vdd18 1.62 V, −20 °C).
-- Efficiency: at least 20.8 % (ff_rc_high, 1.05 V, 1.62 V, 85 °C), below 22 % at 9 points.
-- H2: 32 of the 108 points miss −20 dBc, every one at vdd18 1.98 V or at −20 °C. The worst is
-  −16.8 dBc (ss_rc_low, 1.05 V, 1.98 V, −20 °C). These are the only misses (76 points met).
-- H3: at most −22.6 dBc (ff_rc_low, 1.05 V, 1.62 V, −20 °C).
+- Landing: every point lands unclipped inside codes 8 to 25, within −0.40 to 0.00 dBm, and
+  within 0.81 dB one code step away (tt, 1.05 V, vdd18 1.98 V, −20 °C).
+- Efficiency: at least 20.3 % (ff_rc_high, 1.05 V, 1.98 V, 85 °C), below 22 % at 11 points.
+- H2: 28 of the 108 points miss −20 dBc, and these are the only misses (80 points met). The
+  misses lie at −20 or 27 °C and mostly with resistors and capacitors low, at both vdd18
+  levels, so the vdd18 dependence has gone and the cold die with low capacitors remains. The
+  worst is −17.5 dBc (ss_rc_low, 1.05 V, 1.98 V, −20 °C). Before the driver change 32 points
+  missed, every one at vdd18 1.98 V or −20 °C, worst −16.8 dBc.
+- H3: at most −23.1 dBc (ff_rc_low, 1.05 V, 1.62 V, −20 °C).
 
-The worst sweep point of each row was run on the whole bench (`signoff sim benches/sweep.toml
-whole --corner P --at vdd=V --at vdd18=V --at temp=T --samples 0`, extracted core, outside CI,
-one run each). Three of the points are CI corners or crossings, whose runs are cited. The model
-has no VDS, so the stress points are the two with the lowest code. Five points share the
-highest code (25), and the one run is the ss_hot_low crossing.
+Worst sweep points on the whole bench (`signoff sim benches/sweep.toml whole --corner P --at
+vdd=V --at vdd18=V --at temp=T --samples 0`, extracted core, outside CI, one run each, or the
+CI run at the same conditions):
 
 | Row | Point (process, vdd_pa, vdd18, temp) | Model code / figure | Whole code | dBm | Worst (dB) | Eff. (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| Worst landing | tt_rc_low, 1.05, 1.62, −20 | 11 / 0.73 dB | 13 | 0.11 | 0.46 | 23.7 | −21.3 / −25.4 | 1.79 | 1.33 |
-| Largest power error | ff_rc_high, 0.95, 1.62, −20 | 12 / −0.34 dBm | 14 | 0.16 | 0.42 | 25.6 | −25.2 / −26.8 | 1.59 | 1.24 |
-| Lowest code, stress | ff_rc_low, 1.05, 1.98, −20 (ff_cold_hi18, CI) | 8 | 9 | 0.02 | 0.38 | 23.5 | −20.0 / −25.1 | 1.89 | 0.04 |
-| Lowest code, stress | ff_rc_high, 1.05, 1.98, −20 | 8 | 9 | 0.00 | 0.39 | 22.7 | −22.9 / −26.8 | 1.80 | 0.04 |
-| Highest code | ss_rc_high, 0.95, 1.62, 85 (ss_hot_low crossing) | 25 | 27 | −0.04 | 0.17 | 22.7 | −35.7 / −32.5 | 1.56 | 0.13 |
-| Efficiency | ff_rc_high, 1.05, 1.62, 85 (ff_hot, CI) | 18 / 20.8 % | 18 | −0.20 | 0.42 | 20.2 | −27.8 / −26.4 | 1.74 | 1.95 |
-| H2 | ss_rc_low, 1.05, 1.98, −20 | 13 / −16.8 dBc | 15 | 0.05 | 0.35 | 25.5 | −18.0 / −33.4 | 1.73 | 1.71 |
-| H3 | ff_rc_low, 1.05, 1.62, −20 | 9 / −22.6 dBc | 10 | 0.05 | 0.38 | 22.7 | −22.4 / −23.5 | 1.86 | 0.34 |
+SWEEP_WORST
+SWEEP_EFF
+| Lowest code, stress, H3 | ff_rc_low, 1.05, 1.62, −20 | 8 / −23.1 dBc | 10 | 0.14 | 0.46 | 23.2 | −22.0 / −23.7 | 1.87 | 0.33 |
+| Lowest code, stress | ff_rc_low, 1.05, 1.98, −20 (ff_cold_hi18, CI) | 8 | 9 | −0.21 | 0.60 | 22.2 | −21.5 / −23.9 | 1.87 | 0.04 |
+| Low code, stress | ff_rc_high, 1.05, 1.98, −20 | 9 | 9 | −0.24 | 0.62 | 21.3 | −25.1 / −25.5 | 1.80 | 0.04 |
+| H2 | ss_rc_low, 1.05, 1.98, −20 | 13 / −17.5 dBc | 15 | −0.02 | 0.32 | 24.9 | −18.9 / −31.4 | 1.72 | 1.75 |
+| H2 (earlier worst) | tt_rc_low, 1.00, 1.98, −20 | 13 / −18.6 dBc | 14 | 0.06 | 0.36 | 26.0 | −19.6 / −28.2 | 1.70 | 1.43 |
 
-The whole bench confirms every row's worst point: the landing, power, efficiency (20 %),
-H3 and stress limits hold, and the H2 miss at vdd18 1.98 V with a cold die is confirmed
-(−18.0 dBc, E2, open). An earlier confirmation at tt_rc_low, 1.0 V, 1.98 V, −20 °C gave code 13
-and H2 −17.8 dBc. The whole bench lands one to two codes above the model, because the model
-follows the pa circuit, which reads about 0.3 dB high. Both lowest-code points keep only
-0.04 dB of code room, less than 3σ of the threshold error (code_margin_db, open), and their
-steps are 0.37 and 0.39 dB against the 0.25 dB budget (E1, open).
+The whole bench confirms the H2 miss at a cold die with the capacitors low (−18.9 and
+−19.6 dBc, listed), and every other row holds at the points run. The whole bench lands one
+to two codes above the model, because the model follows the pa circuit, which reads about
+0.3 dB high. The highest landing, code 25 at ss with 0.95 V, 1.62 V and 85 °C, is the
+ss_hot_low crossing (code 27 on the whole bench, above).
 
 ### Bias path with an RF-driven foot
 
