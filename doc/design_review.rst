@@ -348,8 +348,14 @@ built yet. Every open item is on ``signoff/pending``.
      - ``pa`` at tt, −20 °C, code 12: 0.087 dB and 0.05 dB between vdd18 1.62 and 1.98 V (met).
        ``whole`` at the five CI corners (extracted core): H2 at most −21.5 dBc, at ff_cold_hi18
        (met, 1 dB margin). Efficiency 20.1 % at ff_hot and 21.2 % at ff_cold against the 22 %
-       budget (open, three attempts, listed). The crossings, make sweep and make mismatch have
-       not been rerun on this driver (open, listed as ``h2_margin_21``).
+       budget (open, three attempts, listed). Outside CI on the extracted core, the four
+       crossings give at most −23.5 dBc and the eight mismatch samples at ff_cold_hi18 at most
+       −21.5 dBc, but the whole bench gives −18.9 dBc at ss, res and cap low, 1.05 V, vdd18
+       1.98 V, −20 °C and −19.6 dBc at tt, res and cap low, 1.0 V, 1.98 V, −20 °C, and make
+       sweep (model) misses −20 dBc at 28 of 108 points, now at both vdd18 levels with a cold
+       die and low capacitors (open, listed as ``h2_margin_21`` and ``sweep_h2_vdd18_high``).
+       The whole pair at tt, 1.0 V, −20 °C gives −20.99 and −20.52 dBc at vdd18 1.62 and
+       1.98 V against −21 dBc (open).
    * - F2
      - A weak part whose trip lies just above P(30) reads low at every trial and falls back to
        code 8, about 6 dB low.
