@@ -22,7 +22,12 @@ def read(path):
         raise MeasureError(f"no {path}")
     with open(path) as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    if data.ndim == 2 and data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {len(names)} names")
     if data.ndim != 2 or len(data) < 100:
         raise MeasureError(f"{path} holds too few points")
     columns = {name: data[:, index] for index, name in enumerate(names)}
