@@ -28,7 +28,9 @@ Block diagram
    clk   en   code_in, code_load              outputs: code[4:0], done, clipped
 
 The output device M1 (nfet_01v8, 40 µm, L 0.15 µm) is driven through C_c from an AC-coupled
-inverter chain on vdd_pa. Its gate bias is the DAC current through R_F into the gate, returned
+inverter chain on vdd_pa, whose first stage is biased at its switching point by a split
+feedback with the enable switch between two RF grounds and takes its enable at the vdd_pa
+level, so the drive does not follow vdd18. Its gate bias is the DAC current through R_F into the gate, returned
 through R_B and a diode-connected foot of M1's own finger, so the bias pedestal follows M1's
 threshold and the 32 codes only cover what is left. The drain is tuned by the off-core 3.75 nH
 inductor (Q 10) with the on-core pi network Cs and Cp. The detector compares the square of
@@ -509,14 +511,24 @@ each, or the CI run at the same conditions):
      - dBm
      - Figure
      - Limit
-DS_WORST
+   * - Worst landing
+     - tt, 1.05 V, 1.98 V, −20 °C
+     - 12
+     - 0.19
+     - 0.50 dB
+     - ≤ 1 dB
    * - Stress
      - ff, RC low, 1.05 V, 1.62 V, −20 °C
      - 10
      - 0.14
      - 1.87 V
      - ≤ 1.95 V
-DS_EFF
+   * - Efficiency
+     - ff, RC high, 1.05 V, 1.98 V, 85 °C
+     - 18
+     - −0.13
+     - 20.3 %
+     - ≥ 20 %
    * - H2
      - ss, RC low, 1.05 V, 1.98 V, −20 °C
      - 15

@@ -226,8 +226,8 @@ CI run at the same conditions):
 
 | Row | Point (process, vdd_pa, vdd18, temp) | Model code / figure | Whole code | dBm | Worst (dB) | Eff. (%) | H2 / H3 (dBc) | VDS (V) | Code room (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-SWEEP_WORST
-SWEEP_EFF
+| Worst landing | tt, 1.05, 1.98, −20 | 10 / 0.81 dB | 12 | 0.19 | 0.50 | 24.5 | −21.4 / −27.4 | 1.77 | 0.89 |
+| Efficiency | ff_rc_high, 1.05, 1.98, 85 | 17 / 20.3 % | 18 | −0.13 | 0.37 | 20.3 | −28.3 / −26.3 | 1.74 | 2.03 |
 | Lowest code, stress, H3 | ff_rc_low, 1.05, 1.62, −20 | 8 / −23.1 dBc | 10 | 0.14 | 0.46 | 23.2 | −22.0 / −23.7 | 1.87 | 0.33 |
 | Lowest code, stress | ff_rc_low, 1.05, 1.98, −20 (ff_cold_hi18, CI) | 8 | 9 | −0.21 | 0.60 | 22.2 | −21.5 / −23.9 | 1.87 | 0.04 |
 | Low code, stress | ff_rc_high, 1.05, 1.98, −20 | 9 | 9 | −0.24 | 0.62 | 21.3 | −25.1 / −25.5 | 1.80 | 0.04 |
