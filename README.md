@@ -141,7 +141,7 @@ CI's own load, which reads higher than alone), except where it says alone. Each 
 | bias_mc | 40 samples at tt | 2 a sample | 0.1 | default |
 | driver | 5 corners, and 5 for its fault | 41 | 1.3 | default |
 | driver_startup | 5 corners | 139 (ff_cold_hi18) | 4.5 | 20 |
-| driver_loop | 5 corners | under 5 | 0.2 | default |
+| driver_loop | 5 corners | too short for the 5 s sampling of `ps` | under 0.2 | default |
 | model | tt, nine decks at once | 860 in all, alone | 27.8 | 85 |
 | model_fit | tt, and tt for its fault | 116 in all, alone | 3.7 | 15 |
 | logic | one run, and one for its fault | 45, alone | 1.5 | 10 |
