@@ -61,15 +61,18 @@ Ports
    * - en
      - input
      - vdd18 logic
-     - wake-up enable, asynchronous to clk; low resets the FSM and turns the bias and driver off
+     - wake-up enable, asynchronous to clk. Low resets the FSM and turns the bias and driver
+       off. en must be low while vdd_pa and vdd18 come up (see Calibration sequence)
    * - clk
      - input
      - vdd18 logic
      - 10 MHz calibration clock
    * - vref
      - input
-     - 1.20 V
-     - detector and DAC reference
+     - 1.20 V behind 1 kΩ
+     - detector and DAC reference. The detector's resistor string draws current from this
+       pin, so the trip depends on the source, and every figure here is with 1.20 V behind
+       1 kΩ
    * - code_in[4:0], code_load
      - input
      - vdd18 logic
@@ -132,11 +135,17 @@ and ff_cold_hi18 (1.05 V, 1.98 V, −20 °C, low), the strongest stage.
 Calibration sequence
 --------------------
 
+en must be low while vdd_pa and vdd18 come up, because en low is the FSM's only reset (an
+asynchronous clear of every flip-flop). A wake-up is a rise of en with both supplies up.
+
 The carrier must run on rf_in before en rises. en is synchronised by two flip-flops, and from
 its rise the FSM holds midscale (code 16), so the gate bias charges while the synchroniser
 settles. The FSM then tries each bit from the top, one a clock. The comparator decides on the
 falling edge of clk, 50 ns after each code change, and a decision high (output above target)
 clears the bit under trial. After five decisions the code is final and done is asserted.
+
+The code is held from done until en falls, so the output power follows any later change of
+vdd_pa or temperature until the next wake-up recalibrates it.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,8 @@ The plan was reviewed before design work, and a second reading of the plan and t
 added two cases (C1 and C2). A review of the first cut on transistors added D1 to D8, and a
 review of the built design on the extracted core added E1 to E9, the review of the new bias
 path's plan (the RF-driven foot, in doc/architecture.rst) added B1 to B4, and the review of the
-margins, the carrier check, the settings and the CI time added F1 to F10. Each finding below keeps its failing case, its severity, the fix, and
+margins, the carrier check, the settings and the CI time added F1 to F10. A reading of the
+documents as a user added G1. Each finding below keeps its failing case, its severity, the fix, and
 the test or run that covers it, with its status in this tree. Each figure says whether it comes
 from the schematic or from the extracted core (pa_core extracted, every other block schematic),
 both in ngspice. A status of *open* means the test exists and the figure is not met yet, or the part is not
@@ -432,3 +433,9 @@ built yet. Every open item is on ``signoff/pending``.
      - ``tests/test_designmap.py`` feeds a table where no point holds every corner and expects
        the marked compromise and its misses (met). ``make designmap`` at tt exits 0 with the
        compromise marked (met). The map's harmonics (open, listed as ``designmap_harmonics``).
+   * - G1
+     - The documents omitted vref's source, the code held after done, and en low while the
+       supplies come up.
+     - medium
+     - Stated in both ports tables and the calibration sequence.
+     - No run, documents only (done).

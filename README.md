@@ -44,9 +44,9 @@ longer follows vdd18.
 |---|---|---|---|
 | rf_in | input | 0 to vdd_pa | 2.45 GHz carrier, running before en rises; AC-coupled, about 140 fF and 0.055 mW into the pin at tt (112 to 167 fF and 0.032 to 0.075 mW over the four corners, `benches/rf_in.sp`, extracted core) |
 | rf_out | output | RF | 50 Ω antenna port |
-| en | input | vdd18 logic | wake-up enable, asynchronous to clk |
+| en | input | vdd18 logic | wake-up enable, asynchronous to clk. en must be low while vdd_pa and vdd18 come up, because en low is the FSM's only reset. A wake-up is a rise of en with both supplies up |
 | clk | input | vdd18 logic | 10 MHz calibration clock |
-| vref | input | 1.20 V | detector and DAC reference |
+| vref | input | 1.20 V behind 1 kΩ | detector and DAC reference. The detector's resistor string draws current from this pin, so the trip depends on the source, and every figure here is with 1.20 V behind 1 kΩ |
 | code_in[4:0], code_load | input | vdd18 logic | code override for production test |
 | code[4:0], done, clipped | output | vdd18 logic | calibrated code, completion, target out of reach |
 | vdd_pa | supply | 1.0 V ±5 % | drain and driver rail |
